@@ -1,0 +1,18 @@
+* Clover VCO macro: tri-core, clover inductor, buffer and output bias-T
+.subckt clover_vco VDD VSS VTUNE MODE IREF OUT
+
+XCORE P1 P2 P3 VTUNE MODE IREF BUFB VDD VSS tri_core
+XL P1 P2 P3 CN VDD clover
+
+* OUTPUT
+XBUF CN COL BUFB VDD VSS buffer
+XT COL OUT VDD bias_tee
+
+* WIRE LOADS
+* port leads into the clover, about 20 um each, and the CN tap to the buffer
+XCW1 P1 VSS cparasitic c=5f
+XCW2 P2 VSS cparasitic c=5f
+XCW3 P3 VSS cparasitic c=5f
+XCW4 CN VSS cparasitic c=8f
+XCW5 COL VSS cparasitic c=5f
+.ends clover_vco

@@ -1,0 +1,338 @@
+"""Figures of one VCO transient: frequency, harmonic power, rejection,
+envelope and start-up, settled check, port phase spacing.
+
+Conventions
+- t is the (non-uniform) time column in seconds, x one voltage (or a
+  difference of two) sampled at t.  window = (t0, t1) in seconds.
+- Harmonic k of the fundamental f0 is measured by an exact DFT over a
+  whole number of fundamental periods, after cubic-spline resampling onto a
+  uniform grid of at least 16 points per period of the highest harmonic.
+- Amplitudes are peak volts; phases are degrees of cos(2 pi k f0 t + phi),
+  referred to t = 0.
+Anything doubtful raises MeasurementError.
+"""
+from typing import NamedTuple
+
+import numpy as np
+from scipy.integrate import trapezoid
+from scipy.interpolate import CubicSpline
+
+from .errors import MeasurementError
+from .units import R_LOAD, vpeak_to_dbm
+
+SETTLE_WAIT = 10e-9       # event -> start of the settled window
+SETTLED_PERIODS = 30      # least fundamental periods in a settled window
+SETTLED_TOL = 0.01        # 1 % spread allowed across the settled window
+MIN_PPP = 64              # least resampling points per fundamental period
+
+
+def default_others(n):
+    """Unwanted harmonics compared with the wanted order n: 1 .. 2n except n.
+    n=2 -> (1, 3, 4); n=3 -> (1, 2, 4, 5, 6)."""
+    return tuple(k for k in range(1, 2 * n + 1) if k != n)
+
+
+# ----------------------------------------------------------------- windows
+def settled_window(t, t_event, wait=SETTLE_WAIT):
+    """(t_event + wait, end of run); raises if the run is not that long."""
+    t = np.asarray(t, dtype=float)
+    t0 = float(t_event) + wait
+    if not (t[0] <= t_event <= t[-1]):
+        raise MeasurementError(f"t_event {t_event:g} s outside the run [{t[0]:g}, {t[-1]:g}]")
+    if t0 >= t[-1]:
+        raise MeasurementError(
+            f"run ends at {t[-1]:g} s, before the settled window starts ({t0:g} s)")
+    return (t0, float(t[-1]))
+
+
+def _window(t, window):
+    if window is None:
+        return float(t[0]), float(t[-1])
+    t0, t1 = float(window[0]), float(window[1])
+    if not (t0 < t1):
+        raise MeasurementError(f"empty window {window}")
+    tol = 1e-9 * max(abs(t[-1]), 1e-30)
+    if t0 < t[0] - tol or t1 > t[-1] + tol:
+        raise MeasurementError(f"window {window} outside the run [{t[0]:g}, {t[-1]:g}]")
+    return max(t0, float(t[0])), min(t1, float(t[-1]))
+
+
+def _arrays(t, x):
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if t.ndim != 1 or t.shape != x.shape or t.size < 4:
+        raise MeasurementError("t and x must be 1-D, of equal length, at least 4 points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(x))):
+        raise MeasurementError("NaN or inf in the waveform")
+    if np.any(np.diff(t) <= 0):
+        raise MeasurementError("time not strictly increasing")
+    return t, x
+
+
+# ---------------------------------------------------------- zero crossings
+def zero_crossings(t, x, window=None, rising=True, hysteresis=0.1, mean=None):
+    """Times where x less its mean crosses 0 (default mean: time-weighted over the window).
+
+    rising=True: upward crossings.  Linear interpolation between samples.
+    A crossing counts only after x went beyond -h (rising) / +h (falling),
+    h = hysteresis * rms, so ripple near zero gives no extra crossings.
+    """
+    t, x = _arrays(t, x)
+    t0, t1 = _window(t, window)
+    sel = (t >= t0) & (t <= t1)
+    tw, xw = t[sel], x[sel]
+    if tw.size < 4:
+        raise MeasurementError(f"window {t0:g}..{t1:g} s holds {tw.size} samples")
+    y = xw - (trapezoid(xw, tw) / (tw[-1] - tw[0]) if mean is None else mean)
+    if not rising:
+        y = -y
+    h = hysteresis * np.sqrt(trapezoid(y * y, tw) / (tw[-1] - tw[0]))
+    cand = np.nonzero((y[:-1] < 0) & (y[1:] >= 0))[0]
+    armed = np.nonzero(y < -h)[0]
+    keep, last = [], -1
+    for i in cand:
+        k = np.searchsorted(armed, last, side="right")
+        if k < armed.size and armed[k] <= i:
+            keep.append(i)
+            last = i
+    i = np.asarray(keep, dtype=int)
+    if i.size == 0:
+        return np.empty(0)
+    return tw[i] - y[i] * (tw[i + 1] - tw[i]) / (y[i + 1] - y[i])
+
+
+def frequency(t, x, window=None, min_periods=3):
+    """Fundamental frequency (Hz) from rising zero crossings of x in window.
+
+    The mean is removed twice: over the window, then over the whole periods
+    between the first and last crossing.  Raises if fewer than min_periods
+    whole periods are found.
+    """
+    t, x = _arrays(t, x)
+    tc = zero_crossings(t, x, window)
+    if tc.size >= 2:   # second pass: mean over whole periods only
+        lo, hi = np.searchsorted(t, [tc[0], tc[-1]])
+        if hi - lo >= 4:
+            m = trapezoid(x[lo:hi], t[lo:hi]) / (t[hi - 1] - t[lo])
+            tc = zero_crossings(t, x, window, mean=m)
+    periods = tc.size - 1
+    if periods < min_periods:
+        raise MeasurementError(
+            f"{max(periods, 0)} whole periods in window, need at least {min_periods}")
+    return float(periods / (tc[-1] - tc[0]))
+
+
+# --------------------------------------------------------------- harmonics
+def _resample(t, xs, f0, t_start, periods, ppp):
+    """Cubic-spline the columns xs onto periods*ppp uniform points from t_start."""
+    m = periods * ppp
+    tg = t_start + np.arange(m) / (ppp * f0)
+    lo = max(np.searchsorted(t, tg[0]) - 4, 0)
+    hi = min(np.searchsorted(t, tg[-1]) + 4, t.size)
+    return tg, [CubicSpline(t[lo:hi], x[lo:hi])(tg) for x in xs]
+
+
+def _ppp(orders, ppp=None):
+    need = max(MIN_PPP, 16 * max(orders))
+    if ppp is not None and ppp < 16 * max(orders):
+        raise MeasurementError(f"{ppp} points per period < 16 per period of harmonic {max(orders)}")
+    return int(ppp or need)
+
+
+def phasors(t, xs, f0, orders, window=None, min_periods=3, ppp=None):
+    """Complex peak phasors {k: A e^(j phi)} of harmonic k*f0 for each column in xs.
+
+    Exact DFT over the last whole number of fundamental periods in window.
+    Returns a list (one dict per column).
+    """
+    orders = sorted({int(k) for k in orders})
+    if not orders or orders[0] < 1:
+        raise MeasurementError(f"harmonic orders must be >= 1, got {orders}")
+    if not (np.isfinite(f0) and f0 > 0):
+        raise MeasurementError(f"fundamental {f0!r} Hz")
+    cols = [_arrays(t, x)[1] for x in xs]
+    t = np.asarray(t, dtype=float)
+    t0, t1 = _window(t, window)
+    n_per = int(np.floor((t1 - t0) * f0 * (1 + 1e-9)))
+    if n_per < min_periods:
+        raise MeasurementError(f"{n_per} whole periods in window, need at least {min_periods}")
+    p = _ppp(orders, ppp)
+    ta = t1 - n_per / f0
+    ta = max(ta, t0)
+    _, ys = _resample(t, cols, f0, ta, n_per, p)
+    out = []
+    for y in ys:
+        spec = np.fft.rfft(y) / y.size
+        out.append({k: 2.0 * spec[k * n_per] * np.exp(-2j * np.pi * k * f0 * ta)
+                    for k in orders})
+    return out
+
+
+def harmonic_amplitudes(t, x, f0, orders, window=None, min_periods=3):
+    """{k: peak volts of harmonic k} over whole periods in window."""
+    return {k: abs(v) for k, v in phasors(t, [x], f0, orders, window, min_periods)[0].items()}
+
+
+def harmonic_powers_dbm(t, x, f0, orders, window=None, r=R_LOAD, min_periods=3):
+    """{k: dBm of harmonic k into r}, P = Vpk^2 / (2 r)."""
+    amps = harmonic_amplitudes(t, x, f0, orders, window, min_periods)
+    return {k: vpeak_to_dbm(a, r) for k, a in amps.items()}
+
+
+class Rejection(NamedTuple):
+    db: float            # wanted power less the largest other, dB
+    wanted_dbm: float
+    worst_order: int     # the largest unwanted harmonic
+    worst_dbm: float
+
+
+def rejection(t, x, f0, n, others=None, window=None, r=R_LOAD, min_periods=3):
+    """Wanted harmonic n power less the largest of `others` (default 1..2n except n)."""
+    others = tuple(others) if others is not None else default_others(n)
+    if n in others or not others:
+        raise MeasurementError(f"others {others} must be non-empty and exclude n={n}")
+    amps = harmonic_amplitudes(t, x, f0, (n,) + others, window, min_periods)
+    worst = max(sorted(others), key=lambda k: amps[k])
+    wanted_dbm = vpeak_to_dbm(amps[n], r)
+    worst_dbm = vpeak_to_dbm(amps[worst], r)
+    return Rejection(wanted_dbm - worst_dbm, wanted_dbm, worst, worst_dbm)
+
+
+# ---------------------------------------------------- envelope and start-up
+def envelope(t, x, f0, order, periods=1, ppp=None):
+    """Peak amplitude of harmonic order*f0 vs time over the whole run.
+
+    Demodulates x by exp(-j 2 pi order f0 t) on a uniform grid and averages
+    over sliding windows of `periods` whole fundamental periods (which nulls
+    every other harmonic of f0).  Returns (tc, env): window centres, volts.
+    """
+    t, x = _arrays(t, x)
+    p = _ppp([order], ppp)
+    n_per = int(np.floor((t[-1] - t[0]) * f0))
+    if n_per < periods + 1:
+        raise MeasurementError(f"run of {n_per} periods too short for an envelope")
+    tg, (y,) = _resample(t, [x], f0, t[0], n_per, p)
+    z = y * np.exp(-2j * np.pi * order * f0 * tg)
+    L = periods * p
+    c = np.concatenate(([0.0], np.cumsum(z)))
+    env = 2.0 * np.abs(c[L:] - c[:-L]) / L
+    tc = tg[: env.size] + 0.5 * L / (p * f0)
+    return tc, env
+
+
+def _spread(values):
+    v = np.asarray(values, dtype=float)
+    return float((v.max() - v.min()) / abs(v.mean()))
+
+
+def startup_time(t, x, f0, n, t_event, window, frac=0.9, periods=1,
+                 parts=3, tol=SETTLED_TOL, check_settled=True):
+    """Seconds from t_event until the harmonic-n envelope of x stays above
+    frac * its settled value (mean envelope over window, for good).
+
+    Raises if the envelope in window moves more than tol (when
+    check_settled), or if it never stays above the threshold.
+    Returns 0.0 if it is above the threshold from t_event on.
+    """
+    t0, t1 = _window(np.asarray(t, dtype=float), window)
+    tc, env = envelope(t, x, f0, n, periods)
+    half = 0.5 * periods / f0
+    inside = (tc - half >= t0 - 1e-15) & (tc + half <= t1 + 1e-15)
+    if inside.sum() < parts:
+        raise MeasurementError("settled window too short for the envelope")
+    settled = float(env[inside].mean())
+    if not settled > 0:
+        raise MeasurementError("no harmonic-%d envelope in the settled window" % n)
+    if check_settled:
+        sp = _spread([s.mean() for s in np.array_split(env[inside], parts)])
+        if sp > tol:
+            raise MeasurementError(
+                f"envelope moves {100 * sp:.2f}% across the settled window (> {100 * tol:g}%)")
+    thr = frac * settled
+    idx = np.nonzero(tc >= t_event)[0]
+    if idx.size == 0:
+        raise MeasurementError("no envelope after t_event")
+    below = idx[env[idx] < thr]
+    if below.size == 0:
+        return 0.0
+    i = below[-1]
+    if i >= env.size - 1:
+        raise MeasurementError(
+            f"harmonic-{n} envelope never stays above {100 * frac:g}% of its settled value")
+    t_cross = tc[i] + (thr - env[i]) * (tc[i + 1] - tc[i]) / (env[i + 1] - env[i])
+    return float(t_cross - t_event)
+
+
+# ------------------------------------------------------------ settled check
+class Settled(NamedTuple):
+    ok: bool
+    freq_spread: float   # (max - min) / mean of the parts' frequencies
+    amp_spread: float    # same for the wanted-harmonic amplitude
+    freqs: tuple
+    amps: tuple
+
+
+def settled_check(t, x_diff, x_out, n, window, parts=3, tol=SETTLED_TOL,
+                  min_periods=SETTLED_PERIODS):
+    """Split window into `parts`; zero-crossing frequency of x_diff and the
+    harmonic-n amplitude of x_out in each; relative spreads vs tol.
+
+    Raises (not just ok=False) when the window has fewer than min_periods
+    periods or a part cannot be measured.
+    """
+    t = np.asarray(t, dtype=float)
+    t0, t1 = _window(t, window)
+    frequency(t, x_diff, (t0, t1), min_periods=min_periods)
+    edges = np.linspace(t0, t1, parts + 1)
+    freqs, amps = [], []
+    for a, b in zip(edges[:-1], edges[1:]):
+        f = frequency(t, x_diff, (a, b))
+        freqs.append(f)
+        amps.append(harmonic_amplitudes(t, x_out, f, [n], (a, b))[n])
+    fs, as_ = _spread(freqs), _spread(amps)
+    return Settled(fs <= tol and as_ <= tol, fs, as_,
+                   tuple(map(float, freqs)), tuple(map(float, amps)))
+
+
+def require_settled(t, x_diff, x_out, n, window, parts=3, tol=SETTLED_TOL,
+                    min_periods=SETTLED_PERIODS):
+    """settled_check, raising MeasurementError when it fails."""
+    s = settled_check(t, x_diff, x_out, n, window, parts, tol, min_periods)
+    if not s.ok:
+        raise MeasurementError(
+            f"not settled: frequency spread {100 * s.freq_spread:.2f}%, "
+            f"harmonic-{n} amplitude spread {100 * s.amp_spread:.2f}% (limit {100 * tol:g}%)")
+    return s
+
+
+# ----------------------------------------------------------- port phases
+class PhaseSpacing(NamedTuple):
+    phases_deg: tuple    # fundamental phase of each port
+    spacing_deg: tuple   # (phi[i+1] - phi[i]) mod 360, cyclic
+    error_deg: float     # worst departure from an even 360/N spacing, either sense
+    amplitudes: tuple    # fundamental peak volts of each port
+    amp_ratio: float     # smallest / largest amplitude
+
+
+def phase_spacing(t, ports, f0, window=None, min_periods=3):
+    """Fundamental phase of each port voltage and how evenly they are spaced.
+
+    For triple-push the three ports should be 120 degrees apart
+    (error_deg ~ 0) with equal amplitudes (amp_ratio ~ 1).
+    """
+    if len(ports) < 2:
+        raise MeasurementError("need at least two ports")
+    ph = [d[1] for d in phasors(t, ports, f0, [1], window, min_periods)]
+    phases = np.degrees(np.angle(ph))
+    amps = np.abs(ph)
+    sp = np.mod(np.roll(phases, -1) - phases, 360.0)
+    even = 360.0 / len(ports)
+    err = min(np.max(np.abs(sp - even)), np.max(np.abs(sp - (360.0 - even))))
+    ratio = float(amps.min() / amps.max()) if amps.max() > 0 else 0.0
+    return PhaseSpacing(tuple(map(float, phases)), tuple(map(float, sp)), float(err),
+                        tuple(map(float, amps)), ratio)
+
+
+def port_amplitude(t, x, f0, window=None, min_periods=3):
+    """Peak volts of x at the fundamental."""
+    return harmonic_amplitudes(t, x, f0, [1], window, min_periods)[1]

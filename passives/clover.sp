@@ -1,0 +1,31 @@
+* Clover inductor: three coupled branches from the ports to CN, and the feed choke from VDD to CN
+* Lumped model: the kit has no inductor model, so L, K and R are ideal elements here.
+.subckt clover P1 P2 P3 CN VDD
+
+* BRANCHES
+* Lb (1 - k) = 90 pH per port for every pattern whose port voltages sum to zero.
+* A series and a parallel loss resistor give Q = 12.5 at 36.7 GHz and above 12 from 28 to 48 GHz.
+L1 P1 N1 94.7p
+L2 P2 N2 94.7p
+L3 P3 N3 94.7p
+RS1 N1 CN 0.87
+RS2 N2 CN 0.87
+RS3 N3 CN 0.87
+RP1 P1 CN 545
+RP2 P2 CN 545
+RP3 P3 CN 545
+K12 L1 L2 0.05
+K23 L2 L3 0.05
+K31 L3 L1 0.05
+
+* FEED CHOKE
+* resonates CN with its own and the buffer's input capacitance in the output band; Q = 12 at 90 GHz
+LF VDD CN 60p
+RF VDD CN 407
+
+* WINDING CAPACITANCE
+CP1 P1 0 4f
+CP2 P2 0 4f
+CP3 P3 0 4f
+CCN CN 0 12f
+.ends clover
