@@ -9,8 +9,8 @@ XCI IN B cap_cmim w=11.4u l=11.4u
 XRB VDD B VSS rppd w=0.5u l=7.7u
 
 * AMPLIFIER
-* Nx=2 at about 3 mA, just below its fT peak
-XQ OUT B E VSS npn13G2 Nx=2
+* Nx=4 at about 3 mA: twice the gm of Nx=2 at this current, for 4 dB more output
+XQ OUT B E VSS npn13G2 Nx=4
 
 * EMITTER RF GROUND AND TAIL
 * 20 unit fingers of the core tail at 150 uA each

@@ -3,25 +3,26 @@
 .subckt clover P1 P2 P3 CN VDD
 
 * BRANCHES
-* Lb (1 - k) = 90 pH per port for every pattern whose port voltages sum to zero.
+* Lb (1 - k) = 67.4 pH per port for every pattern whose port voltages sum to zero.
 * A series and a parallel loss resistor give Q = 12.5 at 36.7 GHz and above 12 from 28 to 48 GHz.
-L1 P1 N1 94.7p
-L2 P2 N2 94.7p
-L3 P3 N3 94.7p
-RS1 N1 CN 0.87
-RS2 N2 CN 0.87
-RS3 N3 CN 0.87
-RP1 P1 CN 545
-RP2 P2 CN 545
-RP3 P3 CN 545
+L1 P1 N1 70.9p
+L2 P2 N2 70.9p
+L3 P3 N3 70.9p
+RS1 N1 CN 0.654
+RS2 N2 CN 0.654
+RS3 N3 CN 0.654
+RP1 P1 CN 409
+RP2 P2 CN 409
+RP3 P3 CN 409
 K12 L1 L2 0.05
 K23 L2 L3 0.05
 K31 L3 L1 0.05
 
 * FEED CHOKE
-* resonates CN with its own and the buffer's input capacitance in the output band; Q = 12 at 90 GHz
-LF VDD CN 60p
-RF VDD CN 407
+* a choke at the output band (113 ohm at 90 GHz, Q = 12 there), so CN stays capacitive and
+* series-resonates the branches' common-mode inductance
+LF VDD CN 200p
+RF VDD CN 1357
 
 * WINDING CAPACITANCE
 CP1 P1 0 4f
