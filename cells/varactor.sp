@@ -11,36 +11,21 @@ XRG VTUNE G VSS rppd w=1u l=2.3u
 
 * BAND SECTION
 * Inverted in triple-push (source-drain at VDD) and depleted in push-push (at VSS).
-* Cells of 4 fingers (1 um x 0.2 um): the RF model puts a fixed gate resistance on every device,
-* so one large device would lose most of its Q.
-XMB1 SB G SB VDD sg13_lv_pmos w=4u l=0.2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u rfmode=1
-XMB2 SB G SB VDD sg13_lv_pmos w=4u l=0.2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u rfmode=1
-XMB3 SB G SB VDD sg13_lv_pmos w=4u l=0.2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u rfmode=1
-XMB4 SB G SB VDD sg13_lv_pmos w=4u l=0.2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u rfmode=1
-XMB5 SB G SB VDD sg13_lv_pmos w=4u l=0.2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u rfmode=1
-XMB6 SB G SB VDD sg13_lv_pmos w=4u l=0.2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u rfmode=1
-XMB7 SB G SB VDD sg13_lv_pmos w=4u l=0.2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u rfmode=1
-XMB8 SB G SB VDD sg13_lv_pmos w=4u l=0.2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u rfmode=1
-XMB9 SB G SB VDD sg13_lv_pmos w=4u l=0.2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u rfmode=1
-XMB10 SB G SB VDD sg13_lv_pmos w=4u l=0.2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u rfmode=1
-XMB11 SB G SB VDD sg13_lv_pmos w=4u l=0.2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u rfmode=1
-XMB12 SB G SB VDD sg13_lv_pmos w=4u l=0.2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u rfmode=1
-XMB13 SB G SB VDD sg13_lv_pmos w=4u l=0.2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u rfmode=1
-XMB14 SB G SB VDD sg13_lv_pmos w=4u l=0.2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u rfmode=1
-XMB15 SB G SB VDD sg13_lv_pmos w=4u l=0.2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u rfmode=1
+* Cells of 12 fingers (1 um x 0.2 um). The RF model puts a fixed gate resistance on every device,
+* so one large device would lose most of its Q. Cells of 4 fingers keep more Q but triple the
+* transient run time of the whole VCO.
+XMB1 SB G SB VDD sg13_lv_pmos w=12u l=0.2u ng=12 as=3.2p ad=2.3p ps=24u pd=16.6u rfmode=1
+XMB2 SB G SB VDD sg13_lv_pmos w=12u l=0.2u ng=12 as=3.2p ad=2.3p ps=24u pd=16.6u rfmode=1
+XMB3 SB G SB VDD sg13_lv_pmos w=12u l=0.2u ng=12 as=3.2p ad=2.3p ps=24u pd=16.6u rfmode=1
+XMB4 SB G SB VDD sg13_lv_pmos w=12u l=0.2u ng=12 as=3.2p ad=2.3p ps=24u pd=16.6u rfmode=1
+XMB5 SB G SB VDD sg13_lv_pmos w=12u l=0.2u ng=12 as=3.2p ad=2.3p ps=24u pd=16.6u rfmode=1
 XCSB SB VSS cap_cmim w=36u l=36u
 
 * TUNING SECTION
 * source-drain on the replica level VTREF, so the C-V step sits inside 0 to 0.5 V of VTUNE
-XMT1 ST G ST VDD sg13_lv_pmos w=4u l=0.2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u rfmode=1
-XMT2 ST G ST VDD sg13_lv_pmos w=4u l=0.2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u rfmode=1
-XMT3 ST G ST VDD sg13_lv_pmos w=4u l=0.2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u rfmode=1
-XMT4 ST G ST VDD sg13_lv_pmos w=4u l=0.2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u rfmode=1
-XMT5 ST G ST VDD sg13_lv_pmos w=4u l=0.2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u rfmode=1
-XMT6 ST G ST VDD sg13_lv_pmos w=4u l=0.2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u rfmode=1
-XMT7 ST G ST VDD sg13_lv_pmos w=4u l=0.2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u rfmode=1
-XMT8 ST G ST VDD sg13_lv_pmos w=4u l=0.2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u rfmode=1
-XMT9 ST G ST VDD sg13_lv_pmos w=4u l=0.2u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u rfmode=1
+XMT1 ST G ST VDD sg13_lv_pmos w=12u l=0.2u ng=12 as=3.2p ad=2.3p ps=24u pd=16.6u rfmode=1
+XMT2 ST G ST VDD sg13_lv_pmos w=12u l=0.2u ng=12 as=3.2p ad=2.3p ps=24u pd=16.6u rfmode=1
+XMT3 ST G ST VDD sg13_lv_pmos w=12u l=0.2u ng=12 as=3.2p ad=2.3p ps=24u pd=16.6u rfmode=1
 XCST ST VSS cap_cmim w=36u l=36u
 
 * LOCAL FEEDS
