@@ -6,8 +6,8 @@
 XCB P G cap_cmim w=45.9u l=45.9u
 
 * GATE FEED
-* about 670 ohm, so the three 3.2 pF blocks settle from a supply ramp within a few ns
-XRG VTUNE G VSS rppd w=1u l=2.3u
+* about 410 ohm, so the three 3.2 pF blocks settle within 10 ns of a supply ramp to a few mV
+XRG VTUNE G VSS rppd w=1u l=1.3u
 
 * BAND SECTION
 * Inverted in triple-push (source-drain at VDD) and depleted in push-push (at VSS).
