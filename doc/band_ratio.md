@@ -95,3 +95,9 @@ Both output bands stay inside 75 to 110 GHz at every corner, and both ranges mee
 ## Transistor table
 
 `tables/npn13G2.csv` lists Vbe, gm, gm/IC and fT of npn13G2 for Nx = 1, 2 and 4 at Vce = 0.9 V. IC runs from 0.1 to 3 mA per Nx. fT is |h21| at 10 GHz times 10 GHz, and gm is the real part of y21 at 1 GHz. The fT peak is 341 GHz at tt, 323 GHz at slow_cold and 373 GHz at fast_hot. In every case it occurs at about 2.3 mA per Nx.
+
+## In the whole circuit
+
+The analysis above assumes 45 fF and 30 fF of fixed capacitance per port. In the whole circuit the cores add much more. An AC run of the tri_core alone at tt, with the ports driven in each mode's pattern and the varactors removed (a scratch deck, not one of the project's benches), gave 78 fF in triple-push at 30 GHz and 85 fF in push-push at 42 GHz. Most of it is the base coupling into the on-state HBT inputs, which the start-up margin needs. Because this part is about the same in both modes, it pulls the ratio towards 1. The same run with the varactors in place gave a small-signal C_tp,max / C_pp,min of 1.62.
+
+We therefore give up the overlap and place the two bands inside the W-band instead. The clover inductance was lowered to 67.4 pH, and triple-push sits above push-push with a gap between them. The overlap and the combined range stay pending with the figures of the vco bench. Closing the gap needs a lower fixed capacitance per unit of negative conductance in the cores, or a varactor with a higher ratio at usable Q. Neither is in hand.
