@@ -16,9 +16,15 @@ A switchless dual-band W-band VCO macro on IHP SG13G2. Three cross-coupled npn13
 
 Figures are from the schematic (transistor level, kit models, lumped clover and bias-T) at tt, 1.20 V, 27 C, from the vco bench run by `make vco` (`signoff sim signoff/clover_vco.toml vco --corner tt`). The figures of every corner are in the report of `signoff run` (build/signoff/clover_vco/report.json).
 
-RESULTS_TABLE
+| Figure | tt, schematic | Run |
+|---|---|---|
+| Triple-push output, VTUNE 0.25 V | 102.1 GHz | `signoff run`, vco bench, ramp_m1_v0.25, read from the unsettled window |
+| Push-push output, VTUNE 0.25 V | 82.8 GHz | `signoff run`, vco bench, ramp_m0_v0.25, read from the unsettled window |
+| Every row of the specification | not measured | `signoff run`: the oscillation starts about 8 ns after the supply ramp, so no run is settled in its window |
 
-The two bands do not overlap. The varactor tables show that the capacitance ratio the overlap needs (2.30) is out of reach at the required varactor Q, and the cores add more fixed capacitance than planned (doc/band_ratio.md). The rows that are not met stand in signoff/pending with their reasons.
+Both modes oscillate at tt in the wanted pattern, but they start late and the settled check fails, so the benches print no row figure yet. signoff/pending lists every row with its reason.
+
+The two bands do not overlap (about 102 GHz against 83 GHz at band centre). The varactor tables show that the capacitance ratio the overlap needs (2.30) is out of reach at the required varactor Q, and the cores add more fixed capacitance than planned (doc/band_ratio.md). The rows that are not met stand in signoff/pending with their reasons.
 
 ## Pins
 
