@@ -1,4 +1,4 @@
-Bias block bench: supply ramp, MODE steps, core and buffer tails, IREF missing
+Bias block bench: supply ramp, MODE steps, open MODE pin and missing IREF, with the core, buffer and varactor loads
 .include ../cells/bias.sp
 
 * CORNER
@@ -7,164 +7,347 @@ Bias block bench: supply ramp, MODE steps, core and buffer tails, IREF missing
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .param vdd=1.20
-.param vemit=0.30
 .temp 27
 
 .param iref=100u
 .param ramp=1
-.param ibase=10u
-.param tmode_up=20n
-.param tmode_down=40n
+.param mode_dc=1
+.param mode_open=0
+.param vtune=0.25
 .options method=gear reltol=1e-4
-.csparam ibase={ibase}
-.csparam tmode_up={tmode_up}
-.csparam tmode_down={tmode_down}
 
 * SUPPLY AND INPUTS
-VDD VDD 0 pwl(0 {vdd*(1-ramp)} 0.1n {vdd*(1-ramp)} 1.1n {vdd})
-IREF IREF 0 dc {iref}
+* 1 ns ramp from 0 with IREF rising with it. MODE is high from the ramp, falls at 12 ns and
+* rises at 24 ns. ramp=0 holds every source at its final value for the operating points.
+VS VS 0 pwl(0 {vdd*(1-ramp)} 1n {vdd})
+RS VS VDD 0.1
+VIDD VDD VDDB 0
+IIREF IREF 0 pwl(0 {iref*(1-ramp)} 1n {iref})
 RIREF IREF 0 1meg
-VMODE MODEIN 0 pwl(0 0 {tmode_up} 0 {tmode_up+50p} {vdd} {tmode_down} {vdd} {tmode_down+50p} 0)
-RMODE MODEIN MODE 1k
+VM VM 0 pwl(0 {vdd*(1-ramp)*mode_dc} 1n {vdd*(1-ramp+ramp*mode_dc)} 12n {vdd*(1-ramp+ramp*mode_dc)} 12.05n 0 24n 0 24.05n {vdd})
+RM VM MODE {1k + mode_open*1e15}
+VT VT 0 {vtune}
+RT VT VTUNE 50
 
-XBIAS IREF MODE VDD 0 BIAS_A BIAS_BC TAIL_A TAIL_BC VBAND VTREF BUFB bias
+XBIAS IREF MODE VDDB 0 BIAS_AO BIAS_BCO TAIL_A TAIL_BC HOLDO VBAND VT_TP VT_PP BUFB bias
 
-* CORE TAILS
-* drains held at the emitter level of the corner
-VEA1 EA1 0 {vemit}
-VEA2 EA2 0 {vemit}
-VEB1 EB1 0 {vemit}
-VEB2 EB2 0 {vemit}
-VEC1 EC1 0 {vemit}
-VEC2 EC2 0 {vemit}
-VEBUF EBUF 0 {vemit}
-XTA1 EA1 TAIL_A 0 0 sg13_lv_nmos w=60u l=0.3u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u
-XTA2 EA2 TAIL_A 0 0 sg13_lv_nmos w=60u l=0.3u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u
-XTB1 EB1 TAIL_BC 0 0 sg13_lv_nmos w=60u l=0.3u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u
-XTB2 EB2 TAIL_BC 0 0 sg13_lv_nmos w=60u l=0.3u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u
-XTC1 EC1 TAIL_BC 0 0 sg13_lv_nmos w=60u l=0.3u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u
-XTC2 EC2 TAIL_BC 0 0 sg13_lv_nmos w=60u l=0.3u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u
-XTBUF EBUF BUFB 0 0 sg13_lv_nmos w=100u l=0.3u ng=20 as=20.4p ad=18.5p ps=125.2u pd=107.4u
+* OUTPUT CURRENTS
+VIBA BIAS_AO BIAS_A 0
+VIBBC BIAS_BCO BIAS_BC 0
+VIH HOLDO HOLD 0
 
-* BASE LOAD
-* worst-case base current of every HBT, two on BIAS_A and four on BIAS_BC
-* off until 30 ns, so the unloaded level is read in triple-push at 29 ns
-IBA BIAS_A 0 pwl(0 0 30n 0 30.1n {2*ibase})
-IBBC BIAS_BC 0 pwl(0 0 30n 0 30.1n {4*ibase})
+* CORE HALVES
+* one HBT of a core with its own emitter, tail device and HOLD resistor
+.subckt half TAIL BIAS HOLD VDD VSS
+XT D TAIL VSS VSS sg13_lv_nmos w=170u l=0.3u ng=34 as=33.8p ad=32.3p ps=193.5u pd=182.9u
+VID E D 0
+XCE E VSS cap_cmim w=40u l=40u
+XQ VDD B E VSS npn13G2 Nx=10
+XRB BIAS B VSS rppd w=0.5u l=5.57u
+XCC B VDD cap_cmim w=9u l=9u
+XRH HOLD E VSS rppd w=0.5u l=3.62u
+XCWB B VSS cparasitic c=4f
+XCWE E VSS cparasitic c=6f
+.ends half
+XA1 TAIL_A BIAS_A HOLD VDD 0 half
+XA2 TAIL_A BIAS_A HOLD VDD 0 half
+XB1 TAIL_BC BIAS_BC HOLD VDD 0 half
+XB2 TAIL_BC BIAS_BC HOLD VDD 0 half
+XC1 TAIL_BC BIAS_BC HOLD VDD 0 half
+XC2 TAIL_BC BIAS_BC HOLD VDD 0 half
 
-* VARACTOR FEEDS
-XCV1 VBAND 0 cap_cmim w=36u l=36u
-XCV2 VBAND 0 cap_cmim w=36u l=36u
-XCV3 VBAND 0 cap_cmim w=36u l=36u
-XCT1 VTREF 0 cap_cmim w=36u l=36u
-XCT2 VTREF 0 cap_cmim w=36u l=36u
-XCT3 VTREF 0 cap_cmim w=36u l=36u
+* BUFFER
+XBRB VDD BB 0 rppd w=0.5u l=7.7u
+XBQ VDD BB BE 0 npn13G2 Nx=4
+XBCE BE 0 cap_cmim w=25.6u l=25.6u
+VIBUF BE BD 0
+XBT BD BUFB 0 0 sg13_lv_nmos w=100u l=0.3u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
+
+* VARACTOR SECTION FEEDS
+* three cells a level, each a 1 kohm feed into 2 pF of decoupling
+.subckt sections L VSS
+XR1 L S1 VSS rppd w=1u l=3.6u
+XC1 S1 VSS cap_cmim w=36.5u l=36.5u
+XR2 L S2 VSS rppd w=1u l=3.6u
+XC2 S2 VSS cap_cmim w=36.5u l=36.5u
+XR3 L S3 VSS rppd w=1u l=3.6u
+XC3 S3 VSS cap_cmim w=36.5u l=36.5u
+.ends sections
+XSB VBAND 0 sections
+XST VT_TP 0 sections
+XSP VT_PP 0 sections
+
+* TUNING CELL PROBES
+* one tuning cell on each level, gate on VTUNE, for the threshold the level must track
+XPVT VT_TP VTUNE VT_TP VDD sg13_lv_pmos w=4u l=0.25u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+XPVP VT_PP VTUNE VT_PP VDD sg13_lv_pmos w=4u l=0.25u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+
+* WIRE LOADS
+XW1 TAIL_A 0 cparasitic c=8f
+XW2 TAIL_BC 0 cparasitic c=15f
+XW3 BUFB 0 cparasitic c=10f
+XW4 BIAS_A 0 cparasitic c=8f
+XW5 BIAS_BC 0 cparasitic c=15f
+XW6 HOLD 0 cparasitic c=15f
+XW7 VBAND 0 cparasitic c=15f
+XW8 VT_TP 0 cparasitic c=15f
+XW9 VT_PP 0 cparasitic c=15f
+XW10 IREF 0 cparasitic c=15f
 
 .control
 set num_threads=1
+option numdgt=5
 set wr_singlescale
 set wr_vecnames
-option numdgt=6
+set outs = ( tail_a tail_bc bufb bias_a bias_bc hold vband vt_tp vt_pp )
+set items = ( a1 a2 b1 b2 c1 c2 )
+set u = _
+set ns = _ns
+set vv = _v
+set ma = _ma
+set ua = _ua
+set mv = _mv
+set vid = .vid
 
-* DC POINT
-alterparam ramp=0
+* RAMP INTO TRIPLE-PUSH, STEP DOWN, STEP UP
+tran 5p 36n
+wrdata steps.txt v(mode) v(tail_a) v(tail_bc) v(bufb) v(bias_a) v(bias_bc) v(hold) v(vband) v(vt_tp) v(vt_pp) i(vidd)
+
+* settling: last entry into the band of the value 0.1 ns before the next event, 5% of that value,
+* or 5% of VDD for a level that ends at VSS
+set events = ( ramp down up )
+set starts = ( 0 12n 24n )
+let k = 1
+while k le 3
+  set event = $events[$&k]
+  let t0 = $starts[$&k]
+  let t1 = t0 + 11.9n
+  foreach node $outs
+    set name = $node$u$event$ns
+    let fin = -999
+    meas tran fin find v($node) at=$&t1
+    let vs = -999
+    meas tran vs find v(vdd) at=$&t1
+    let tol = 0.05 * abs(fin)
+    if abs(fin) lt 0.05 * vs
+      let tol = 0.05 * vs
+    end
+    let err = abs(v($node) - fin) - tol
+    let tx = -1
+    meas tran tx when err=0 cross=last from=$&t0 to=$&t1
+    let e0 = -999
+    meas tran e0 find err at=$&t0
+    if fin eq -999 or vs eq -999 or e0 eq -999
+      echo $name = FAILED
+    else
+      if tx ge 0
+        let x = (tx - t0) * 1e9
+        echo $name = $&x
+      else
+        if e0 lt 0
+          echo $name = 0
+        else
+          echo $name = FAILED
+        end
+      end
+    end
+  end
+  let k = k + 1
+end
+
+* LEVELS AND CURRENTS
+* triple-push read at 11.9 ns, push-push at 23.9 ns
+set modes = ( tp pp )
+set reads = ( 11.9n 23.9n )
+let k = 1
+while k le 2
+  set mode = $modes[$&k]
+  let tr = $reads[$&k]
+  foreach node $outs
+    set name = $node$u$mode$vv
+    let x = -999
+    meas tran x find v($node) at=$&tr
+    if x eq -999
+      echo $name = FAILED
+    else
+      echo $name = $&x
+    end
+  end
+  foreach item $items
+    set name = itail$u$item$u$mode$ma
+    let x = -999
+    meas tran x find i(v.x$item$vid) at=$&tr
+    if x eq -999
+      echo $name = FAILED
+    else
+      let y = x * 1e3
+      echo $name = $&y
+    end
+  end
+  let x = -999
+  meas tran x find v(xa1.e) at=$&tr
+  set name = vemit_a$u$mode$vv
+  if x eq -999
+    echo $name = FAILED
+  else
+    echo $name = $&x
+  end
+  let x = -999
+  meas tran x find v(xb1.e) at=$&tr
+  set name = vemit_b$u$mode$vv
+  if x eq -999
+    echo $name = FAILED
+  else
+    echo $name = $&x
+  end
+  let ibuf = -999
+  let idd = -999
+  let ih = -999
+  let iba = -999
+  let ibbc = -999
+  meas tran ibuf find i(vibuf) at=$&tr
+  meas tran idd find i(vidd) at=$&tr
+  meas tran ih find i(vih) at=$&tr
+  meas tran iba find i(viba) at=$&tr
+  meas tran ibbc find i(vibbc) at=$&tr
+  set name = ibuf$u$mode$ma
+  if ibuf eq -999
+    echo $name = FAILED
+  else
+    let y = ibuf * 1e3
+    echo $name = $&y
+  end
+  if idd eq -999 or ih eq -999 or iba eq -999 or ibbc eq -999
+    echo idd$u$mode$ma = FAILED
+    echo ihold$u$mode$ma = FAILED
+    echo ibase$u$mode$ua = FAILED
+    echo iblock$u$mode$ma = FAILED
+  else
+    let y = idd * 1e3
+    echo idd$u$mode$ma = $&y
+    let y = ih * 1e3
+    echo ihold$u$mode$ma = $&y
+    let y = (iba + ibbc) * 1e6
+    echo ibase$u$mode$ua = $&y
+    let y = (idd - ih - iba - ibbc) * 1e3
+    echo iblock$u$mode$ma = $&y
+  end
+  let k = k + 1
+end
+
+* OPEN MODE PIN, RAMP INTO PUSH-PUSH
+alterparam mode_open=1
 reset
-op
-let vtref_dc = v(VTREF)
-alterparam ramp=1
-reset
-
-* MODE STEPS WITH IREF
-tran 2p 60n
-meas tran idd_pp find i(VDD) at=19n
-meas tran idd_tp find i(VDD) at=39n
-let idd_ma = -idd_tp * 1000 - (6 * ibase * 1000)
-let idd_pp_ma = -idd_pp * 1000
-meas tran ia_pp find i(VEA1) at=19n
-meas tran ia_tp find i(VEA1) at=39n
-meas tran ibc_pp find i(VEB1) at=19n
-meas tran ibc_tp find i(VEB1) at=39n
-meas tran ic_tp find i(VEC2) at=39n
-meas tran ibuf_pp find i(VEBUF) at=19n
-meas tran ibuf_tp find i(VEBUF) at=39n
-meas tran vband_pp_v find v(VBAND) at=19n
-meas tran vband_tp_v find v(VBAND) at=39n
-meas tran vtref_v find v(VTREF) at=39n
-meas tran vtref_ramp_v find v(VTREF) at=10n
-meas tran vbias_a find v(BIAS_A) at=39n
-meas tran vbias_bc find v(BIAS_BC) at=39n
-meas tran vbias_a0 find v(BIAS_A) at=29n
-meas tran vbias_bc0 find v(BIAS_BC) at=29n
-meas tran vdd_tp find v(VDD) at=39n
-meas tran vtail_a_v find v(TAIL_A) at=39n
-meas tran vtail_bc_v find v(TAIL_BC) at=39n
-meas tran vbufb_v find v(BUFB) at=39n
-meas tran vtail_bc_pp find v(TAIL_BC) at=19n
-meas tran vtail_a_pp find v(TAIL_A) at=19n
-
-* settling, measured from the MODE mid-edge
-let tol_bc = 0.01 * vtail_bc_v
-let err_bc = abs(v(TAIL_BC) - vtail_bc_v)
-let tol_vb = 0.01 * vdd_tp
-let err_vb_up = abs(v(VBAND) - vdd_tp)
-let err_vb_down = abs(v(VBAND))
-meas tran tbc_up when err_bc=tol_bc cross=last from=tmode_up to=39n
-meas tran tbc_down when v(TAIL_BC)=0.05 cross=last from=tmode_down to=60n
-meas tran tvb_up when err_vb_up=tol_vb cross=last from=tmode_up to=39n
-meas tran tvb_down when err_vb_down=tol_vb cross=last from=tmode_down to=60n
-let tedge_up = tmode_up + 25p
-let tedge_down = tmode_down + 25p
-let tail_bc_settle_up_ns = (tbc_up - tedge_up) * 1e9
-let tail_bc_settle_down_ns = (tbc_down - tedge_down) * 1e9
-let vband_settle_up_ns = (tvb_up - tedge_up) * 1e9
-let vband_settle_down_ns = (tvb_down - tedge_down) * 1e9
-wrdata tran_iref.txt v(MODE) v(TAIL_A) v(TAIL_BC) v(BUFB) v(VBAND) v(VTREF) v(BIAS_A) v(BIAS_BC) i(VDD)
-
-echo "RESULTS"
-print idd_ma idd_pp_ma
-let itail_a_ma_pp = -ia_pp * 1000
-let itail_a_ma_tp = -ia_tp * 1000
-let itail_bc_ma_pp = -ibc_pp * 1000
-let itail_bc_ma_tp = -ibc_tp * 1000
-let itail_c_ma_tp = -ic_tp * 1000
-let ibuf_ma_pp = -ibuf_pp * 1000
-let ibuf_ma_tp = -ibuf_tp * 1000
-print itail_a_ma_pp itail_a_ma_tp itail_bc_ma_pp itail_bc_ma_tp itail_c_ma_tp ibuf_ma_pp ibuf_ma_tp
-let vbias_a_drop_mv = (vdd_tp - vbias_a) * 1000
-let vbias_bc_drop_mv = (vdd_tp - vbias_bc) * 1000
-let vbias_a_drop0_mv = (vdd_tp - vbias_a0) * 1000
-let vbias_bc_drop0_mv = (vdd_tp - vbias_bc0) * 1000
-let vbias_a_load_mv = vbias_a_drop_mv - vbias_a_drop0_mv
-let vbias_bc_load_mv = vbias_bc_drop_mv - vbias_bc_drop0_mv
-print vbias_a_drop0_mv vbias_bc_drop0_mv vbias_a_drop_mv vbias_bc_drop_mv vbias_a_load_mv vbias_bc_load_mv
-let vtref_dc_v = op1.vtref_dc
-let vtref_error_mv = (vtref_v - vtref_dc_v) * 1000
-let vtref_ramp_error_mv = (vtref_ramp_v - vtref_dc_v) * 1000
-print vband_pp_v vband_tp_v vtref_dc_v vtref_v vtref_error_mv vtref_ramp_error_mv vtail_a_v vtail_bc_v vbufb_v vtail_bc_pp vtail_a_pp
-print tail_bc_settle_up_ns tail_bc_settle_down_ns vband_settle_up_ns vband_settle_down_ns
+tran 5p 12n
+wrdata open.txt v(mode) v(tail_a) v(tail_bc) v(bufb) v(bias_a) v(bias_bc) v(hold) v(vband) v(vt_tp) v(vt_pp) i(vidd)
+set ev = open
+let t0 = 0
+let t1 = 11.9n
+foreach node $outs
+  set name = $node$u$ev$ns
+  let fin = -999
+  meas tran fin find v($node) at=$&t1
+  let vs = -999
+  meas tran vs find v(vdd) at=$&t1
+  let tol = 0.05 * abs(fin)
+  if abs(fin) lt 0.05 * vs
+    let tol = 0.05 * vs
+  end
+  let err = abs(v($node) - fin) - tol
+  let tx = -1
+  meas tran tx when err=0 cross=last from=$&t0 to=$&t1
+  let e0 = -999
+  meas tran e0 find err at=$&t0
+  if fin eq -999 or vs eq -999 or e0 eq -999
+    echo $name = FAILED
+  else
+    if tx ge 0
+      let x = (tx - t0) * 1e9
+      echo $name = $&x
+    else
+      if e0 lt 0
+        echo $name = 0
+      else
+        echo $name = FAILED
+      end
+    end
+    set name = $node$u$ev$vv
+    echo $name = $&fin
+  end
+end
+let x = -999
+meas tran x find v(mode) at=11.9n
+if x eq -999
+  echo mode_open_v = FAILED
+else
+  echo mode_open_v = $&x
+end
+alterparam mode_open=0
 
 * IREF MISSING
-alter IREF dc=0
-tran 2p 60n
-meas tran a0_pp find v(TAIL_A) at=19n
-meas tran a0_tp find v(TAIL_A) at=39n
-meas tran bc0_tp find v(TAIL_BC) at=39n
-meas tran b0_pp find v(BUFB) at=19n
-meas tran b0_tp find v(BUFB) at=39n
-meas tran ia0 find i(VEA1) at=39n
-meas tran ibc0 find i(VEB1) at=39n
-meas tran ibuf0 find i(VEBUF) at=39n
-meas tran idd0 find i(VDD) at=39n
-let noiref_tail_a_pp_mv = a0_pp * 1000
-let noiref_tail_a_mv = a0_tp * 1000
-let noiref_tail_bc_mv = bc0_tp * 1000
-let noiref_bufb_pp_mv = b0_pp * 1000
-let noiref_bufb_mv = b0_tp * 1000
-let noiref_itail_a_ua = -ia0 * 1e6
-let noiref_itail_bc_ua = -ibc0 * 1e6
-let noiref_ibuf_ua = -ibuf0 * 1e6
-let noiref_idd_ma = -idd0 * 1000 - (6 * ibase * 1000)
-print noiref_tail_a_pp_mv noiref_tail_a_mv noiref_tail_bc_mv noiref_bufb_pp_mv noiref_bufb_mv
-print noiref_itail_a_ua noiref_itail_bc_ua noiref_ibuf_ua noiref_idd_ma
+* triple-push read at 11.9 ns, push-push at 23.9 ns
+alterparam iref=0
+reset
+tran 5p 24n
+let k = 1
+while k le 2
+  set mode = $modes[$&k]
+  let tr = $reads[$&k]
+  foreach node tail_a tail_bc bufb
+    set name = noiref$u$node$u$mode$mv
+    let x = -999
+    meas tran x find v($node) at=$&tr
+    if x eq -999
+      echo $name = FAILED
+    else
+      let y = x * 1e3
+      echo $name = $&y
+    end
+  end
+  foreach item $items
+    set name = noiref$u$item$u$mode$ua
+    let x = -999
+    meas tran x find i(v.x$item$vid) at=$&tr
+    if x eq -999
+      echo $name = FAILED
+    else
+      let y = x * 1e6
+      echo $name = $&y
+    end
+  end
+  let x = -999
+  meas tran x find i(vibuf) at=$&tr
+  set name = noiref_buf$u$mode$ua
+  if x eq -999
+    echo $name = FAILED
+  else
+    let y = x * 1e6
+    echo $name = $&y
+  end
+  let k = k + 1
+end
+alterparam iref=100u
+
+* TUNING LEVELS AGAINST THE CELL THRESHOLD
+* operating points in each mode; the offset is the level less the |Vth| of a tuning cell on it
+alterparam ramp=0
+alterparam mode_dc=1
+reset
+op
+let lt_v = v(vt_tp)
+let vth_tp_v = abs(@n.xpvt.nsg13_lv_pmos[vth])
+let offset_tp_v = lt_v - vth_tp_v
+echo lt_v = $&lt_v
+echo vth_tp_v = $&vth_tp_v
+echo offset_tp_eff_v = $&offset_tp_v
+alterparam mode_dc=0
+reset
+op
+let lp_v = v(vt_pp)
+let vth_pp_v = abs(@n.xpvp.nsg13_lv_pmos[vth])
+let offset_pp_v = lp_v - vth_pp_v
+echo lp_v = $&lp_v
+echo vth_pp_v = $&vth_pp_v
+echo offset_pp_eff_v = $&offset_pp_v
 .endc
 .end

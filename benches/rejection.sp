@@ -7,48 +7,33 @@
 .include cells/clover_vco.sp
 .include passives/clover.sp
 .include passives/bias_tee.sp
-
-.param vdd=1.2
-.options method=gear reltol=1e-3
-.param mode_start=1 mode_end=1 t_step=100n vtune=0.25 noise_ua=28
-
-* SUPPLY
-* 1 ns ramp through 0.1 ohm of supply lead
-VS vs 0 pwl(0 0 1n {vdd})
-RS vs vdd 0.1
-
-* INPUTS
-VM vm 0 pwl(0 0 1n {mode_start*vdd} {t_step} {mode_start*vdd} {t_step+50p} {mode_end*vdd})
-RM vm mode 1k
-VT vt 0 {vtune}
-RT vt vtune 50
-II iref 0 pwl(0 0 1n 100u)
-RI iref 0 1meg
-
-XDUT vdd 0 vtune mode iref out clover_vco
-RL out 0 50
-
-* START-UP NOISE
-* Devices are silent in transient. Seeded gaussian currents at the ports stand in for the
-* collector shot noise of two HBTs (about 4e-11 A/rtHz, sampled every 1 ps).
-IN1 0 xdut.p1 dc 0 trrandom(2 1p 0 {noise_ua*1u} 0)
-IN2 0 xdut.p2 dc 0 trrandom(2 1p 0 {noise_ua*1u} 0)
-IN3 0 xdut.p3 dc 0 trrandom(2 1p 0 {noise_ua*1u} 0)
+.include benches/clover_bench.inc
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.p1) v(xdut.p2) v(xdut.p3) v(out) v(vtune)
 
+* RUN TIMES
+* as the ramp runs of the vco bench
+set tmax = 0.5p
+set ramp_stop = 16n
+
+* RUN TABLE
+echo "run stop_s event_s" > runs.txt
+
+* SUPPLY RAMP RUNS
 foreach mode 1 0
   alterparam mode_start=$mode
   alterparam mode_end=$mode
+  alterparam t_step=100n
+  alterparam vtune=0.25
   reset
-  tran 0.25p 12.4n 0 0.25p
-  wrdata ramp_m{$mode}.txt v(xdut.p1) v(xdut.p2) v(xdut.p3) v(out) v(vtune)
+  save $probes
+  echo "ramp_m{$mode}_v0.25 $ramp_stop 0" >> runs.txt
+  tran $tmax $ramp_stop 0 $tmax
+  wrdata ramp_m{$mode}_v0.25.txt $probes
   destroy all
 end
-echo "rejection_runs = 2"
 .endc
 .end

@@ -4,27 +4,36 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from clovermeas import MeasurementError, measure_run  # noqa: E402
+from clovermeas import MeasurementError, clover  # noqa: E402
 
-PORTS = ("v(xdut.p1)", "v(xdut.p2)", "v(xdut.p3)")
+RUNS = {"ramp_m1_v0.25": ("1", "tp"), "ramp_m0_v0.25": ("0", "pp")}
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    failed = False
-    for mode, key, n in (("1", "tp", 3), ("0", "pp", 2)):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        table = clover.run_table(folder)
+    except MeasurementError as error:
+        print(f"failed: {error}")
+        return 0
+    failures = []
+    for name, (mode, key) in RUNS.items():
         try:
-            result = measure_run(folder / f"ramp_m{mode}.txt", n, 0.0, ports=PORTS[:2],
-                                 out="v(out)", phase_ports=PORTS if mode == "1" else None)
-        except (MeasurementError, OSError) as error:
-            print(f"failed: {key}: {error}")
-            failed = True
+            wave = clover.load(folder, name, table)
+        except MeasurementError as error:
+            failures.append(f"{name}: {error}")
             continue
-        print(f"rej_{key}_db = {result['rej_db']:.3f}")
-        print(f"rej_{key}_worst_order = {result['rej_worst_order']}")
-        print(f"pout_{key}_dbm = {result['pout_dbm']:.3f}")
-        if mode == "1":
-            print(f"tp_phase_err_deg = {result['phase'].error_deg:.3f}")
+        try:
+            found = clover.measure(wave, mode, table[name][1], table[name][0])
+        except MeasurementError as error:
+            failures.append(f"rej_{key}_db: {name}: {error}")
+            found = error.found
+        for line in clover.report(name, found, mode):
+            print(line)
+        if "rej_db" in found:
+            print(f"rej_{key}_db = {found['rej_db']:.3f}")
+    for failure in failures:
+        print(f"failed: {failure}")
     return 0
 
 

@@ -1,118 +1,182 @@
-* Bias block: IREF mirrors, MODE decode, tail gates, base bias, VBAND and VTREF
-.subckt bias IREF MODE VDD VSS BIAS_A BIAS_BC TAIL_A TAIL_BC VBAND VTREF BUFB lvar=0.2u
+* Bias block: core and buffer tails, base bias, HOLD, VBAND and tuning levels from IREF and MODE
+.subckt bias IREF MODE VDD VSS BIAS_A BIAS_BC TAIL_A TAIL_BC HOLD VBAND VT_TP VT_PP BUFB offset_tp=0.3 offset_pp=0.3
 
 * MIRROR RAIL
-* Every bias branch returns through XRM, so its drop of about 50 mV is the base-bias level.
-* The bases add at most 60 uA to the 0.7 mA of the branches, so their load moves it by a few mV.
-XRM VDD VDDM VSS rppd w=10u l=2.4u
-XCM VDDM VSS cap_cmim w=40u l=40u
-
-* BASE BIAS
-XRBA VDDM BIAS_A VSS rppd w=10u l=2u          ; isolates core A from cores B and C
-XRBBC VDDM BIAS_BC VSS rppd w=10u l=2u
-XCBA BIAS_A VSS cap_cmim w=40u l=40u          ; 2.4 pF, still 2.2 pF at cap_bcs
-XCBBC BIAS_BC VSS cap_cmim w=40u l=40u
-
-* PMOS MIRROR
-* 2 um / 0.5 um fingers at 10 uA each, long enough to match the diode over the 0.5 V of drain swing
-XMP0 IREF IREF VDDM VDDM sg13_lv_pmos w=20u l=0.5u ng=10 as=4.44p ad=3.7p ps=28.44u pd=23.7u
-XMPA SA IREF VDDM VDDM sg13_lv_pmos w=30u l=0.5u ng=15 as=5.92p ad=5.92p ps=37.92u pd=37.92u
-XMPBC SBC IREF VDDM VDDM sg13_lv_pmos w=60u l=0.5u ng=30 as=11.8p ad=11.1p ps=75.84u pd=71.1u
-XMPB SB IREF VDDM VDDM sg13_lv_pmos w=30u l=0.5u ng=15 as=5.92p ad=5.92p ps=37.92u pd=37.92u
-XMPD DET IREF VDDM VDDM sg13_lv_pmos w=2u l=0.5u ng=1 as=0.74p ad=0.74p ps=4.74u pd=4.74u
-XMPT VTREF IREF VDDM VDDM sg13_lv_pmos w=2u l=0.5u ng=1 as=0.74p ad=0.74p ps=4.74u pd=4.74u
-XCIREF IREF VDDM cap_cmim w=18u l=18u         ; holds the mirror gate against drain kicks
-
-* COPY SWITCH MATCHING
-* always-on halves of the TAIL_BC steering gates, so every copy sees the same drain drop
-XMKAP SA VSS TAIL_A VDD sg13_lv_pmos w=10u l=0.13u ng=2 as=3.7p ad=1.85p ps=21.48u pd=10.74u
-XMKAN SA VDD TAIL_A VSS sg13_lv_nmos w=5u l=0.13u ng=1 as=1.85p ad=1.85p ps=10.74u pd=10.74u
-XMKBP SB VSS BUFB VDD sg13_lv_pmos w=10u l=0.13u ng=2 as=3.7p ad=1.85p ps=21.48u pd=10.74u
-XMKBN SB VDD BUFB VSS sg13_lv_nmos w=5u l=0.13u ng=1 as=1.85p ad=1.85p ps=10.74u pd=10.74u
-
-* TAIL REFERENCES
-* Each reference is the tail unit finger. The series resistor drops the drain to the 0.3 V that the
-* tails see at tt, so the 1.8 mA per tail is set without channel-length error.
-XMRA DRA TAIL_A VSS VSS sg13_lv_nmos w=5u l=0.3u ng=1 as=1.85p ad=1.85p ps=10.74u pd=10.74u
-XRSA TAIL_A DRA VSS rppd w=1u l=7.4u
-XMRB DRB BUFB VSS VSS sg13_lv_nmos w=5u l=0.3u ng=1 as=1.85p ad=1.85p ps=10.74u pd=10.74u
-XRSB BUFB DRB VSS rppd w=1u l=7.4u
-
-* TAIL_BC has two unit references at twice the current. The extra gm and slew current are what let
-* it charge the four tail gates and settle within 2 ns of a MODE edge.
-XMRBC1 DRBC1 TAIL_BC VSS VSS sg13_lv_nmos w=5u l=0.3u ng=1 as=1.85p ad=1.85p ps=10.74u pd=10.74u
-XRSBC1 TAIL_BC DRBC1 VSS rppd w=1u l=7.4u
-XMRBC2 DRBC2 TAIL_BC VSS VSS sg13_lv_nmos w=5u l=0.3u ng=1 as=1.85p ad=1.85p ps=10.74u pd=10.74u
-XRSBC2 TAIL_BC DRBC2 VSS rppd w=1u l=7.4u
-
-* TAIL DECOUPLING
-XCTA TAIL_A VSS cap_cmim w=16u l=16u
-XCTB BUFB VSS cap_cmim w=16u l=16u
-
-* IREF DETECT
-* DET sits near the rail with 10 uA into 200 kohm and near 17 mV with only the leakage of a missing IREF
-XRD DET VSS VSS rhigh w=0.5u l=68u
-XMDN NOREF DET VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.74p ad=0.74p ps=4.74u pd=4.74u
-XMDP NOREF DET VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.185p ad=0.185p ps=1.74u pd=1.74u ; weak, for a low trip point
-
-* OFF CLAMPS
-XMCA TAIL_A NOREF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.37p ad=0.37p ps=2.74u pd=2.74u
-XMCB BUFB NOREF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.37p ad=0.37p ps=2.74u pd=2.74u
-XMCBC TAIL_BC NOREF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.37p ad=0.37p ps=2.74u pd=2.74u
+* The reference mirrors return through XRM, so about 0.6 mA drops the 50 mV of the base level.
+* Tail drivers and level drivers sit on VDD, so their transients do not move the bases.
+XRM VDD VDDM VSS rppd w=8u l=2.19u
+XCM VDDM VSS cap_cmim w=32u l=32u
 
 * MODE INPUT
-XMPD0 MODE VDD VSS VSS sg13_lv_nmos w=0.3u l=5u ng=1 as=0.111p ad=0.111p ps=1.34u pd=1.34u ; about 1 uA, reads an open pin as 0
-XMI1N MODEB MODE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.48p ad=1.48p ps=8.74u pd=8.74u
-XMI1P MODEB MODE VDD VDD sg13_lv_pmos w=12u l=0.13u ng=3 as=2.96p ad=2.96p ps=17.48u pd=17.48u
-XMI3N MODEI MODEB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.37p ad=0.37p ps=2.74u pd=2.74u ; switch gates only
-XMI3P MODEI MODEB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.74p ad=0.74p ps=4.74u pd=4.74u
+* XNMK is a weak keeper, so an open pin settles low (push-push) and a driven pin sees no load.
+XNMK MODE MODEN VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNI1 MODEN MODE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPI1 MODEN MODE VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNI2 MODEI MODEN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPI2 MODEI MODEN VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XNI3 MODEB MODEI VSS VSS sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u ; drives about 0.6 pF of switch gates
+XPI3 MODEB MODEI VDD VDD sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 
-* TAIL_BC STEERING
-* In push-push the 300 uA is steered into a dummy reference instead of being shorted, so the drain
-* of XMPBC stays near 0.55 V in both modes and the MODE edge does not kick the shared mirror gate.
-XMSON SBC MODEB TAIL_BC VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.55p ad=3.7p ps=32.22u pd=21.48u ; keeps XMPBC saturated
-XMSONN SBC MODEI TAIL_BC VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.7p ad=1.85p ps=21.48u pd=10.74u
-XMSOFF SBC MODEI DUM VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.55p ad=3.7p ps=32.22u pd=21.48u
-XMSOFFN SBC MODEB DUM VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.7p ad=1.85p ps=21.48u pd=10.74u
-XMRD1 DRD1 DUM VSS VSS sg13_lv_nmos w=5u l=0.3u ng=1 as=1.85p ad=1.85p ps=10.74u pd=10.74u ; copies of the TAIL_BC references
-XRSD1 DUM DRD1 VSS rppd w=1u l=7.4u
-XMRD2 DRD2 DUM VSS VSS sg13_lv_nmos w=5u l=0.3u ng=1 as=1.85p ad=1.85p ps=10.74u pd=10.74u
-XRSD2 DUM DRD2 VSS rppd w=1u l=7.4u
+* TAIL_A LOOP
+* The first cut mirrored IREF into a diode on the tail gate line, so 100 uA alone slewed the
+* line and its 0.5 pF hold cap (6.5 ns). Here a loop drives the line from VDD through XPOA
+* (up to about 0.8 mA) and the reference current only sets the balance point.
+* XMRA is one unit finger of the tail. XQRA holds its drain one Vbe below the base level, which
+* tracks the core emitter at every corner (0.15 to 0.40 V), and XRCA takes off the 55 mV that a
+* small HBT at 150 uA sits above an Nx=10 one at 5.1 mA.
+* IREF is sunk directly at the comparison node: XPMA returns 0.6 of the XMRA current, and XPEA
+* and XPOA turn the remainder into tail-line drive, so XMRA settles at about 150 uA.
+XMRA XA TAIL_A VSS VSS sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XRCA QA XA VSS rppd w=1u l=2.55u
+XQRA YA VDD QA VSS npn13G2 Nx=1
+XPDA YA YA VDDM VDDM sg13_lv_pmos w=23u l=0.3u ng=12 as=4.95p ad=4.37p ps=31.99u pd=27.56u
+XPMA IREF YA VDDM VDDM sg13_lv_pmos w=14.2u l=0.3u ng=7 as=3p ad=3p ps=19.17u pd=19.17u
+XPEA IREF IREF VDD VDD sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPOA TAIL_A IREF VDD VDD sg13_lv_pmos w=8u l=0.2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XNPA TAIL_A TAIL_A VSS VSS sg13_lv_nmos w=1.8u l=0.3u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u ; pull-down, takes back an overshoot
+XRBUF TAIL_A BUFB VSS rppd w=0.5u l=1.67u
 
-* The kick cap to VBAND puts most of the turn-on charge on TAIL_BC as VBAND rises, and it is also
-* the decoupling of TAIL_BC, referred to a node that sits quietly at VDD in triple-push.
-XCKBC VBAND TAIL_BC cap_cmim w=11u l=11u
-XMSBC TAIL_BC MODEB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.48p ad=1.48p ps=8.74u pd=8.74u ; off clamp, sinks no bias current
+* TAIL_BC LOOP
+* Same loop with its reference taken from TAIL_A: XMSB is a unit finger on TAIL_A with the same
+* drain level, so XMRB, and with it every core B and C tail, copies the core A tail current.
+XMSB XS TAIL_A NS VSS sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XNSS NS MODEI VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; off in push-push, wide for a 1 mV drop
+XRCS QS XS VSS rppd w=1u l=2.55u
+XQSB EB VDD QS VSS npn13G2 Nx=1
+XMRB XB TAIL_BC VSS VSS sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XRCB QB XB VSS rppd w=1u l=2.55u
+XQRB YB VDD QB VSS npn13G2 Nx=1
+XPDB YB YB VDDM VDDM sg13_lv_pmos w=30u l=0.3u ng=15 as=6p ad=6p ps=38u pd=38u
+XPMB EB YB VDDM VDDM sg13_lv_pmos w=28.4u l=0.3u ng=14 as=6p ad=5.4p ps=38.38u pd=33.72u
+XPEB EB EB VDD VDD sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPOB TAIL_BC EB VDD VDD sg13_lv_pmos w=8u l=0.2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XNPB TAIL_BC TAIL_BC VSS VSS sg13_lv_nmos w=1.2u l=0.3u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XPXB EB MODEI VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNXB TAIL_BC MODEB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* VBAND DRIVER
-* about 60 ohm each way so that 6 pF of varactor decoupling settles within 2 ns at slow_cold
-XMI2N VBAND MODEB VSS VSS sg13_lv_nmos w=30u l=0.13u ng=6 as=7.4p ad=5.55p ps=42.96u pd=32.22u
-XMI2P VBAND MODEB VDD VDD sg13_lv_pmos w=70u l=0.13u ng=14 as=14.8p ad=12.9p ps=85.92u pd=75.18u
+* TAIL_BC FOLLOWER
+* XNFO follows TAIL_A one replica Vgs down, so it lifts TAIL_BC most of the way within a few
+* hundred ps of a MODE edge, and the loop trims the rest. At a quarter of the replica density
+* it carries only a few uA once TAIL_BC reaches TAIL_A. Its drain switch keeps the gate bias
+* settled during push-push.
+XPFR VQ YA VDDM VDDM sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XNFR VQ VQ TAIL_A VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=5.44p ad=3.04p ps=34.72u pd=17.52u
+XNFO DF VQ TAIL_BC VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPFS DF MODEB VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
-* VTREF REPLICA
-* XMT is a source follower of the tuning device (same L and bulk, about 5 uA per um), so VTREF
-* sits one threshold above NTREF and tracks it. NTREF only carries the 0.25 V to the gates.
-XMPN NTREF IREF VDDM VDDM sg13_lv_pmos w=2u l=0.5u ng=1 as=0.74p ad=0.74p ps=4.74u pd=4.74u
-XRT NTREF VSS VSS rppd w=0.5u l=48u
-XMT VSS NTREF VTREF VDD sg13_lv_pmos w=4u l={lvar} ng=1 as=1.48p ad=1.48p ps=8.74u pd=8.74u
-XCT VTREF VSS cap_cmim w=26u l=26u
+* IREF DETECT
+* Without IREF the loops stay off on their own; the weak clamps only hold the tail lines
+* against leakage. They are weak so that a starting loop overrides them before DET rises.
+XPRF DET YA VDDM VDDM sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XRRF DET VSS VSS rhigh w=0.5u l=68u
+XNRF NOREF DET VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPNR NOREF DET VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNCA TAIL_A NOREF VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNCB TAIL_BC NOREF VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* VTREF START-UP
-* The 10 uA copy alone needs hundreds of ns to charge the varactor decoupling. XMUP pulls VTREF up
-* until the sense replica XMS, at the same gate and source as XMT, outruns the 1 uA sink XMSK.
-* XMT then takes back the overshoot, slowly, because it sinks only in weak inversion near its level.
-XMPS VTREF IREF VDDM VDDM sg13_lv_pmos w=2u l=0.5u ng=1 as=0.74p ad=0.74p ps=4.74u pd=4.74u ; feeds XMS
-XMS SENSE NTREF VTREF VDD sg13_lv_pmos w=4u l={lvar} ng=1 as=1.48p ad=1.48p ps=8.74u pd=8.74u
-XMSK SENSE TAIL_A VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.0555p ad=0.0555p ps=1.04u pd=1.04u ; about 1 uA, trips well below the level
-XMI4N SENSEB SENSE VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.74p ad=0.74p ps=4.74u pd=4.74u
-XMI4P SENSEB SENSE VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.185p ad=0.185p ps=1.74u pd=1.74u ; low trip point
-XMI5N UPB SENSEB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.37p ad=0.37p ps=2.74u pd=2.74u
-XMI5P UPB SENSEB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.74p ad=0.74p ps=4.74u pd=4.74u
-XMUP VTREF UPB VDDM VDDM sg13_lv_pmos w=12u l=0.13u ng=3 as=2.96p ad=2.96p ps=17.48u pd=17.48u ; about 1 mA into 6 pF
+* BASE BIAS
+XRBA VDDM BIAS_A VSS rppd w=4u l=1.27u
+XCBA BIAS_A VSS cap_cmim w=18u l=18u
+XPBB BIAS_BC MODEB VDDM VDDM sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XNBB BIAS_BC MODEB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* WIRE LOADS
-XCWA TAIL_A VSS cparasitic c=8f
-XCWBC TAIL_BC VSS cparasitic c=10f
-XCWB BUFB VSS cparasitic c=6f
-XCWV VBAND VSS cparasitic c=10f
+* HOLD
+* XNH1 carries a fixed 25 uA, so HOLD sits one replica Vgs below VGH, which is 25 uA in XRH
+* (0.4 V) plus that Vgs. The pass device XPH2 sources up to about 0.7 mA into the emitters.
+XPH1 XH YA VDDM VDDM sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XNH1 XH VGH HOLD VSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPH2 HOLD XH VDD VDD sg13_lv_pmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
+XNHS HOLD TAIL_A VSS VSS sg13_lv_nmos w=1.2u l=0.3u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XPH3 VGH YA VDDM VDDM sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XNH2 VGH VGH HR VSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRH HR VSS VSS rppd w=0.5u l=31u
+
+* VBAND
+* about 40 ohm each way, for 3.6 mA into the three 1 kohm feeds at an edge
+XNV VBAND MODEB VSS VSS sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
+XPV VBAND MODEB VDD VDD sg13_lv_pmos w=70u l=0.13u ng=14 as=14.8p ad=13.3p ps=85.92u pd=75.32u
+
+* VT_TP LEVEL
+* Reference: 25 uA through XROT into a diode replica of the tuning device (same L, n-well on
+* VDD, 2 uA a cell). VRT is the replica |Vgs| plus offset_tp; the 55 mV that the replica runs
+* above the cell threshold is taken off the resistor.
+XPOT VRT YA VDDM VDDM sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XROT VRT STT VSS rppd w=0.5u l={((offset_tp-0.055)*4e4-140)*0.506u/260}
+XPRT VSS VSS STT VDD sg13_lv_pmos w=48u l=0.25u ng=48 as=9.42p ad=9.12p ps=68.84u pd=66.24u
+
+* sense switch: the amplifier watches VRT itself while VT_TP is clamped, so it starts balanced
+XNST ST MODEI VT_TP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPST ST MODEB VT_TP VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNRT ST MODEB VRT VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small, little charge into VRT
+XPQT ST MODEI VRT VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* amplifier
+* XNLT and XNMT keep DT conducting when the sense side is off, so the mirror does not lag
+XNAT ET VRT TT VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNBT DT ST TT VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPCT DT DT VDD VDD sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XPDT ET DT VDD VDD sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XNTT TT TAIL_A VSS VSS sg13_lv_nmos w=2u l=0.6u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
+XNLT DT TAIL_A VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNMT ET TAIL_A VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* overshoot sink
+* XPGT copies 0.9 of the sense current against half the tail current, so XNDT turns on only
+* once VT_TP is above VRT
+XPGT GT DT VDD VDD sg13_lv_pmos w=10.8u l=0.3u ng=2 as=3.67p ad=2.05p ps=22.96u pd=11.56u
+XNKT GT TAIL_A VSS VSS sg13_lv_nmos w=1u l=0.6u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
+XNJT GT TAIL_A VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNGT GT GT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNDT VT_TP GT VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+
+* output
+* The feeds need about 2.4 mA at a push-push to triple-push edge. XCKT kicks ET down on that
+* edge, because the 40 uA amplifier alone slews the large XPUT gate too slowly.
+XPWT UT MODEB VDD VDD sg13_lv_pmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
+XPUT VT_TP ET UT VDD sg13_lv_pmos w=60u l=0.13u ng=15 as=12p ad=12p ps=70u pd=70u
+XCKT MODEB ET cap_cmim w=7u l=7u
+XRST VT_TP VSS VSS rhigh w=0.5u l=26.9u
+XNXT VT_TP MODEB VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+
+* VT_PP LEVEL
+* Same reference and amplifier as VT_TP. VT_PP falls from VDD at a triple-push to push-push
+* edge, so here the sink is the strong side.
+XPOP VRP YA VDDM VDDM sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XROP VRP STP VSS rppd w=0.5u l={((offset_pp-0.055)*4e4-140)*0.506u/260}
+XPRP VSS VSS STP VDD sg13_lv_pmos w=48u l=0.25u ng=48 as=9.42p ad=9.12p ps=68.84u pd=66.24u
+
+* sense switch
+XNSP SP MODEB VT_PP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPSP SP MODEI VT_PP VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNRP SP MODEI VRP VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPQP SP MODEB VRP VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* amplifier
+* input pair at minimum size, so the tail-node jump at a step couples little into VRP;
+* three quarters of the tail current is switched off in triple-push
+XNAP EP VRP TP VSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNBP DP SP TP VSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPCP DP DP VDD VDD sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XPDP EP DP VDD VDD sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+XNTP TP TAIL_A VSS VSS sg13_lv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNUP TP TAIL_A WP VSS sg13_lv_nmos w=1.5u l=0.6u ng=3 as=0.36p ad=0.36p ps=3.44u pd=3.44u
+XNVP WP MODEB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNLP DP TAIL_A VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNMP EP TAIL_A VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* sink
+* XPGP copies 1.5 times the sense current against three quarters of the tail current, so XNDP
+* runs class AB around the level (about 0.2 mA in push-push) and pulls hard above it.
+* XCKP kicks GP up on the falling MODE edge, and XPJP cuts the copy in triple-push.
+XPGP JP DP VDD VDD sg13_lv_pmos w=18u l=0.3u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
+XPJP GP MODEI JP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCKP MODEB GP cap_cmim w=4u l=4u
+XNKP GP TAIL_A VSS VSS sg13_lv_nmos w=1.5u l=0.6u ng=3 as=0.36p ad=0.36p ps=3.44u pd=3.44u
+XNGP GP GP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNDP VT_PP GP VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+
+* output
+XPUP VT_PP EP VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XRSP VT_PP VSS VSS rhigh w=0.5u l=26.9u
+XPXP VT_PP MODEB VDD VDD sg13_lv_pmos w=80u l=0.13u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 .ends bias

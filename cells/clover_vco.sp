@@ -8,7 +8,7 @@ XL P1 P2 P3 CN VDD clover
 * CN TUNING
 * CN plus the buffer input must resonate the branches' common-mode inductance in the output band,
 * which carries the port harmonic currents into CN instead of the port capacitance
-XCN CN VSS cap_cmim w=4.4u l=4.4u
+XCN CN VSS cap_cmim w=7.3u l=7.3u
 
 XBUF CN COL BUFB VDD VSS buffer
 XT COL OUT VDD bias_tee

@@ -1,37 +1,46 @@
 * Cross-coupled npn13G2 core with capacitive base coupling
-.subckt core PA PB BIAS TAIL VSS
+.subckt core PA PB BIAS TAIL HOLD VSS
 
 * SWITCHING PAIR
-* Nx=4 peaks near 2.5 mA (fT about 345 GHz at tt), so 1.8 mA sits just below the peak
+* Nx=4 at 5.4 mA (1.35 mA per Nx): gm/IC near 16 /V. A larger device at a lower density gives more gm
+* per mA but adds its junction and diffusion capacitance to every port in both modes, which costs band ratio.
 XQ1 PA B1 E1 VSS npn13G2 Nx=4
 XQ2 PB B2 E2 VSS npn13G2 Nx=4
 
 * BASE COUPLING
-* about 125 fF against about 70 fF of on-state base input, a coupling ratio near 0.65
-XCC1 PB B1 cap_cmim w=9u l=9u
-XCC2 PA B2 cap_cmim w=9u l=9u
+* about 340 fF against about 110 fF of on-state base input, a coupling ratio near 0.75. The hard drive
+* sharpens the collector current pulses: against 180 fF it gives 2 dB more third harmonic at OUT.
+XCC1 PB B1 cap_cmim w=15u l=15u
+XCC2 PA B2 cap_cmim w=15u l=15u
 
 * BASE BIAS
-* 3 kohm: the base current of about 4 uA drops only 12 mV, and the feed loads each base far less than the coupling
+* 3 kohm: about 7 uA of base current drops 20 mV, and the feed loads the base far less than the coupling.
+* When the core is off the feed stays high-impedance, so the coupling capacitor sees only the junction.
 XRB1 BIAS B1 VSS rppd w=0.5u l=5.8u
 XRB2 BIAS B2 VSS rppd w=0.5u l=5.8u
 
 * EMITTER RF GROUND
 * Each HBT keeps its own emitter node, cap and tail. A shared emitter lets the two devices driven hardest
-* starve the third phase after a MODE step into triple-push.
-XCE1 E1 VSS cap_cmim w=25.6u l=25.6u
-XCE2 E2 VSS cap_cmim w=25.6u l=25.6u
+* starve the third phase after a MODE step into triple-push. 2.4 pF is 2.2 ohm at 30 GHz.
+XCE1 E1 VSS cap_cmim w=40u l=40u
+XCE2 E2 VSS cap_cmim w=40u l=40u
+
+* EMITTER HOLD
+* About 2 kohm to the 0.4 V hold level. With the base at VSS in push-push the off emitter stays near 0.4 V,
+* so no off HBT sees more than about 1.2 V collector-emitter. In triple-push it adds about 50 uA.
+XRH1 HOLD E1 VSS rppd w=0.5u l=3.9u
+XRH2 HOLD E2 VSS rppd w=0.5u l=3.9u
 
 * TAILS
-* 12 fingers of 5 um / 0.3 um at 150 uA each, mirrored from the bias block; Vdsat near 0.1 V leaves
-* the tail in saturation down to the 0.15 V left at slow_cold
-XMT1 E1 TAIL VSS VSS sg13_lv_nmos w=60u l=0.3u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u
-XMT2 E2 TAIL VSS VSS sg13_lv_nmos w=60u l=0.3u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u
+* 36 unit fingers of 5 um / 0.3 um at 150 uA each (5.4 mA), mirrored from the bias block. That gives
+* twice the port loss at slow_cold in triple-push at VTUNE 0.5 V (port bench).
+XMT1 E1 TAIL VSS VSS sg13_lv_nmos w=180u l=0.3u ng=36 as=35.7p ad=34.2p ps=204.3u pd=193.7u
+XMT2 E2 TAIL VSS VSS sg13_lv_nmos w=180u l=0.3u ng=36 as=35.7p ad=34.2p ps=204.3u pd=193.7u
 
 * WIRE LOADS
-* base and emitter routing of the drawn pair, estimated at 4 fF and 6 fF
+* base and emitter routing of the drawn pair
 XCW1 B1 VSS cparasitic c=4f
 XCW2 B2 VSS cparasitic c=4f
-XCW3 E1 VSS cparasitic c=6f
-XCW4 E2 VSS cparasitic c=6f
+XCW3 E1 VSS cparasitic c=8f
+XCW4 E2 VSS cparasitic c=8f
 .ends core

@@ -2,25 +2,27 @@
 .subckt tri_core P1 P2 P3 VTUNE MODE IREF BUFB VDD VSS
 
 * BIAS
-XBIAS IREF MODE VDD VSS BIAS_A BIAS_BC TAIL_A TAIL_BC VBAND VTREF BUFB bias
+XBIAS IREF MODE VDD VSS BIAS_A BIAS_BC TAIL_A TAIL_BC HOLD VBAND VT_TP VT_PP BUFB bias
 
 * CORES
 * A across P1-P2 runs in both modes, B and C only in triple-push
-XA P1 P2 BIAS_A TAIL_A VSS core
-XB P2 P3 BIAS_BC TAIL_BC VSS core
-XC P3 P1 BIAS_BC TAIL_BC VSS core
+XA P1 P2 BIAS_A TAIL_A HOLD VSS core
+XB P2 P3 BIAS_BC TAIL_BC HOLD VSS core
+XC P3 P1 BIAS_BC TAIL_BC HOLD VSS core
 
 * VARACTORS
-XV1 P1 VTUNE VBAND VTREF VDD VSS varactor
-XV2 P2 VTUNE VBAND VTREF VDD VSS varactor
-XV3 P3 VTUNE VBAND VTREF VDD VSS varactor
+XV1 P1 VTUNE VBAND VT_TP VT_PP VDD VSS varactor
+XV2 P2 VTUNE VBAND VT_TP VT_PP VDD VSS varactor
+XV3 P3 VTUNE VBAND VT_TP VT_PP VDD VSS varactor
 
 * WIRE LOADS
 * bias nets run about 150 um around the group
 XCW1 TAIL_A VSS cparasitic c=8f
 XCW2 TAIL_BC VSS cparasitic c=15f
 XCW3 VBAND VSS cparasitic c=15f
-XCW4 VTREF VSS cparasitic c=15f
-XCW5 BIAS_A VSS cparasitic c=8f
-XCW6 BIAS_BC VSS cparasitic c=15f
+XCW4 VT_TP VSS cparasitic c=15f
+XCW5 VT_PP VSS cparasitic c=15f
+XCW6 BIAS_A VSS cparasitic c=8f
+XCW7 BIAS_BC VSS cparasitic c=15f
+XCW8 HOLD VSS cparasitic c=15f
 .ends tri_core

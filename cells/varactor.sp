@@ -1,38 +1,68 @@
-* Port varactor: cap_cmim DC block, band section and tuning section on one gate node
-.subckt varactor P VTUNE VBAND VTREF VDD VSS
-
-* DC BLOCK
-* 3.2 pF, about ten times the largest varactor capacitance
-XCB P G cap_cmim w=45.9u l=45.9u
-
-* GATE FEED
-* about 410 ohm, so the three 3.2 pF blocks settle within 10 ns of a supply ramp to a few mV
-XRG VTUNE G VSS rppd w=1u l=1.3u
+* Port varactor bank: band section and two tuning sections behind cap_cmim DC blocks
+.subckt varactor P VTUNE VBAND VT_TP VT_PP VDD VSS
 
 * BAND SECTION
-* Inverted in triple-push (source-drain at VDD) and depleted in push-push (at VSS).
-* Cells of 12 fingers (1 um x 0.2 um). The RF model puts a fixed gate resistance on every device,
-* so one large device would lose most of its Q. Cells of 4 fingers keep more Q but triple the
-* transient run time of the whole VCO.
-XMB1 SB G SB VDD sg13_lv_pmos w=12u l=0.2u ng=12 as=3.2p ad=2.3p ps=24u pd=16.6u rfmode=1
-XMB2 SB G SB VDD sg13_lv_pmos w=12u l=0.2u ng=12 as=3.2p ad=2.3p ps=24u pd=16.6u rfmode=1
-XMB3 SB G SB VDD sg13_lv_pmos w=12u l=0.2u ng=12 as=3.2p ad=2.3p ps=24u pd=16.6u rfmode=1
-XMB4 SB G SB VDD sg13_lv_pmos w=12u l=0.2u ng=12 as=3.2p ad=2.3p ps=24u pd=16.6u rfmode=1
-XMB5 SB G SB VDD sg13_lv_pmos w=12u l=0.2u ng=12 as=3.2p ad=2.3p ps=24u pd=16.6u rfmode=1
-XCSB SB VSS cap_cmim w=36u l=36u
+* Inverted in triple-push (source-drain at VDD) and depleted in push-push (at VSS). Its gate has its
+* own DC block and sits at VSS, so it stays fully inverted at slow_cold whatever VTUNE does.
+XCBB P GB cap_cmim w=21.6u l=21.6u    ; 0.7 pF, five times the section
+XRGB GB VSS VSS rppd w=1u l=1.6u      ; 500 ohm
+XB SB GB VDD varactor_band
 
-* TUNING SECTION
-* source-drain on the replica level VTREF, so the C-V step sits inside 0 to 0.5 V of VTUNE
-XMT1 ST G ST VDD sg13_lv_pmos w=12u l=0.2u ng=12 as=3.2p ad=2.3p ps=24u pd=16.6u rfmode=1
-XMT2 ST G ST VDD sg13_lv_pmos w=12u l=0.2u ng=12 as=3.2p ad=2.3p ps=24u pd=16.6u rfmode=1
-XMT3 ST G ST VDD sg13_lv_pmos w=12u l=0.2u ng=12 as=3.2p ad=2.3p ps=24u pd=16.6u rfmode=1
-XCST ST VSS cap_cmim w=36u l=36u
+* TUNING SECTIONS
+* Both on the VTUNE gate node G. The triple-push section tunes on VT_TP and is parked depleted
+* (source-drain at VSS) in push-push. The push-push section tunes on VT_PP and is parked inverted
+* (source-drain at VDD) in triple-push.
+* The blocks are five times their sections, not ten. The ratio loses about 3%, but the gates then
+* settle to a few mV within 9 ns of the supply ramp through 500 ohm, which keeps the runs short.
+XCBT P G cap_cmim w=34.6u l=34.6u     ; 1.8 pF
+XRGT VTUNE G VSS rppd w=1u l=1.6u     ; 500 ohm, a shunt loss near 10% of the tank's
+XT ST G VDD varactor_tp
+XP SP G VDD varactor_pp
 
-* LOCAL FEEDS
-XRSB VBAND SB VSS rppd w=2u l=1u
-XRST VTREF ST VSS rppd w=2u l=1u
+* SECTION FEEDS
+* 200 ohm against the local decoupling settles each source-drain level within 1 ns. At 1 kohm the
+* triple-push section's level still moved the frequency by 1% between 10 and 16 ns after the ramp.
+XRSB VBAND SB VSS rppd w=2u l=1.28u
+XRST VT_TP ST VSS rppd w=2u l=1.28u
+XRSP VT_PP SP VSS rppd w=2u l=1.28u
+XCSB SB VSS cap_cmim w=40u l=40u
+XCST ST VSS cap_cmim w=50u l=50u
+XCSP SP VSS cap_cmim w=40u l=40u
 
 * WIRE LOADS
-XCWP P VSS cparasitic c=5f
+XCWP P VSS cparasitic c=6f
 XCWG G VSS cparasitic c=4f
+XCWB GB VSS cparasitic c=3f
 .ends varactor
+
+* SECTIONS
+* Cells of 8 fingers (1 um x 0.25 um), source and drain tied. The RF model puts a fixed gate
+* resistance on every device, so larger cells lose Q. L = 0.25 um gives a raw inverted-to-depleted
+* ratio near 3.1 at an inverted Q of 4.1 (29 GHz, tt). Cells of 4 fingers keep Q 5.7 but double
+* the device count, and the whole VCO then runs 40% slower for 0.3 dB more output.
+.subckt varactor_band S G VDD
+XM1 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM2 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM3 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM4 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+.ends varactor_band
+
+.subckt varactor_tp S G VDD
+XM1 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM2 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM3 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM4 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM5 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM6 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM7 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM8 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+.ends varactor_tp
+
+.subckt varactor_pp S G VDD
+XM1 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM2 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM3 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM4 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM5 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM6 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+.ends varactor_pp

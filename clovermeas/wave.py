@@ -1,5 +1,6 @@
 """Figures of one VCO transient: frequency, harmonic power, rejection,
-envelope and start-up, settled check, port phase spacing.
+envelope and start-up, varactor gate settling, settled check, port phase
+spacing.
 
 Conventions
 - t is the (non-uniform) time column in seconds, x one voltage (or a
@@ -14,16 +15,21 @@ Anything doubtful raises MeasurementError.
 from typing import NamedTuple
 
 import numpy as np
-from scipy.integrate import trapezoid
+from scipy.integrate import cumulative_trapezoid, trapezoid
 from scipy.interpolate import CubicSpline
 
 from .errors import MeasurementError
 from .units import R_LOAD, vpeak_to_dbm
 
-SETTLE_WAIT = 10e-9       # event -> start of the settled window
+SETTLE_WAIT = 12e-9       # event -> earliest start of the settled window (HBT thermal tau near 5 ns)
 SETTLED_PERIODS = 30      # least fundamental periods in a settled window
 SETTLED_TOL = 0.01        # 1 % spread allowed across the settled window
+GATE_TOL = 0.02           # varactor gate within 20 mV of its level
+GATE_PERIODS = 2          # gate level averaged over whole fundamental periods
+ENVELOPE_PERIODS = 4      # envelope averaging for start-up (rejects a neighbouring mode)
+PHASE_TOL_DEG = 10.0      # triple-push ports within 10 degrees of 120-degree spacing
 MIN_PPP = 64              # least resampling points per fundamental period
+SEGMENT_PERIODS = 8       # harmonic levels from segments this long, each at its own frequency
 
 
 def default_others(n):
@@ -33,16 +39,64 @@ def default_others(n):
 
 
 # ----------------------------------------------------------------- windows
-def settled_window(t, t_event, wait=SETTLE_WAIT):
-    """(t_event + wait, end of run); raises if the run is not that long."""
+def settled_window(t, t_event, wait=SETTLE_WAIT, t_open=None):
+    """(start, end of run): the start is t_event + wait, or t_open (the
+    varactor gates settled) when that is later.  Raises if the run ends first."""
     t = np.asarray(t, dtype=float)
-    t0 = float(t_event) + wait
     if not (t[0] <= t_event <= t[-1]):
         raise MeasurementError(f"t_event {t_event:g} s outside the run [{t[0]:g}, {t[-1]:g}]")
+    t0 = float(t_event) + wait
+    if t_open is not None:
+        t0 = max(t0, float(t_open))
     if t0 >= t[-1]:
         raise MeasurementError(
-            f"run ends at {t[-1]:g} s, before the settled window starts ({t0:g} s)")
+            f"run ends at {1e9 * t[-1]:.3f} ns, before the settled window opens at {1e9 * t0:.3f} ns")
     return (t0, float(t[-1]))
+
+
+def moving_mean(t, x, span):
+    """Mean of x over [t - span, t] at every sample from t[0] + span on.
+
+    Exact for the piecewise-linear waveform on a non-uniform grid.
+    Returns (times, means).
+    """
+    t, x = _arrays(t, x)
+    if not (np.isfinite(span) and span > 0):
+        raise MeasurementError(f"averaging span {span!r} s")
+    if t[-1] - t[0] <= span:
+        raise MeasurementError(f"run of {t[-1] - t[0]:g} s is shorter than the averaging span {span:g} s")
+    area = cumulative_trapezoid(x, t, initial=0.0)
+    keep = t >= t[0] + span
+    tk = t[keep]
+    return tk, (area[keep] - np.interp(tk - span, t, area)) / span
+
+
+def gate_settle_time(t, gates, levels, f0, tol=GATE_TOL, periods=GATE_PERIODS, names=None):
+    """Time from which every gate, averaged over `periods` fundamental
+    periods, stays within tol of its level.
+
+    The gates carry nearly the whole port swing through the DC block, so
+    only their mean is compared.  levels: one per gate, a waveform or a
+    number in volts.  Raises if a gate is still off its level at the end.
+    """
+    if len(gates) == 0 or len(gates) != len(levels):
+        raise MeasurementError(f"{len(gates)} gates and {len(levels)} levels")
+    if not (np.isfinite(f0) and f0 > 0):
+        raise MeasurementError(f"fundamental {f0!r} Hz")
+    names = list(names) if names is not None else [f"gate {k + 1}" for k in range(len(gates))]
+    t = np.asarray(t, dtype=float)
+    span = periods / f0
+    worst = None
+    for name, gate, level in zip(names, gates, levels):
+        offset = np.asarray(gate, dtype=float) - (level if np.ndim(level) else float(level))
+        tm, mean = moving_mean(t, offset, span)
+        outside = np.nonzero(np.abs(mean) > tol)[0]
+        if outside.size and outside[-1] == mean.size - 1:
+            raise MeasurementError(
+                f"{name} still {1e3 * mean[-1]:+.0f} mV from its level at the end of the run")
+        settled = float(tm[outside[-1] + 1]) if outside.size else float(tm[0])
+        worst = settled if worst is None else max(worst, settled)
+    return worst
 
 
 def _window(t, window):
@@ -173,9 +227,36 @@ def harmonic_amplitudes(t, x, f0, orders, window=None, min_periods=3):
     return {k: abs(v) for k, v in phasors(t, [x], f0, orders, window, min_periods)[0].items()}
 
 
-def harmonic_powers_dbm(t, x, f0, orders, window=None, r=R_LOAD, min_periods=3):
-    """{k: dBm of harmonic k into r}, P = Vpk^2 / (2 r)."""
-    amps = harmonic_amplitudes(t, x, f0, orders, window, min_periods)
+def segment_amplitudes(t, x_ref, x, orders, window, periods=SEGMENT_PERIODS, min_periods=3):
+    """{k: peak volts of harmonic k} of x as the rms over segments of `periods` periods.
+
+    Each segment is taken at its own zero-crossing frequency of x_ref, so a
+    slow frequency drift across the window costs no coherence.  One DFT over
+    a whole window of several hundred periods reads a harmonic low as soon
+    as the frequency moves by a few parts in a thousand.
+    """
+    t = np.asarray(t, dtype=float)
+    t0, t1 = _window(t, window)
+    f0 = frequency(t, x_ref, (t0, t1), min_periods=min_periods)
+    count = int(np.floor((t1 - t0) * f0 / periods))
+    if count < 1:
+        raise MeasurementError(f"window {t0:g}..{t1:g} s holds no segment of {periods} periods")
+    edges = t0 + np.arange(count + 1) * periods / f0
+    edges[-1] = t1
+    power = {k: 0.0 for k in orders}
+    for a, b in zip(edges[:-1], edges[1:]):
+        local = frequency(t, x_ref, (a, b), min_periods=3)
+        for k, amp in harmonic_amplitudes(t, x, local, orders, (a, b), min_periods=3).items():
+            power[k] += amp * amp / count
+    return {k: float(np.sqrt(p)) for k, p in power.items()}
+
+
+def harmonic_powers_dbm(t, x, f0, orders, window=None, r=R_LOAD, min_periods=3, x_ref=None):
+    """{k: dBm of harmonic k into r}, P = Vpk^2 / (2 r); by segments of x_ref when it is given."""
+    if x_ref is None:
+        amps = harmonic_amplitudes(t, x, f0, orders, window, min_periods)
+    else:
+        amps = segment_amplitudes(t, x_ref, x, orders, window, min_periods=min_periods)
     return {k: vpeak_to_dbm(a, r) for k, a in amps.items()}
 
 
@@ -186,12 +267,16 @@ class Rejection(NamedTuple):
     worst_dbm: float
 
 
-def rejection(t, x, f0, n, others=None, window=None, r=R_LOAD, min_periods=3):
-    """Wanted harmonic n power less the largest of `others` (default 1..2n except n)."""
+def rejection(t, x, f0, n, others=None, window=None, r=R_LOAD, min_periods=3, x_ref=None):
+    """Wanted harmonic n power less the largest of `others` (default 1..2n except n).
+    By segments of x_ref (see segment_amplitudes) when it is given."""
     others = tuple(others) if others is not None else default_others(n)
     if n in others or not others:
         raise MeasurementError(f"others {others} must be non-empty and exclude n={n}")
-    amps = harmonic_amplitudes(t, x, f0, (n,) + others, window, min_periods)
+    if x_ref is None:
+        amps = harmonic_amplitudes(t, x, f0, (n,) + others, window, min_periods)
+    else:
+        amps = segment_amplitudes(t, x_ref, x, (n,) + others, window, min_periods=min_periods)
     worst = max(sorted(others), key=lambda k: amps[k])
     wanted_dbm = vpeak_to_dbm(amps[n], r)
     worst_dbm = vpeak_to_dbm(amps[worst], r)
@@ -225,14 +310,10 @@ def _spread(values):
     return float((v.max() - v.min()) / abs(v.mean()))
 
 
-def startup_time(t, x, f0, n, t_event, window, frac=0.9, periods=1,
-                 parts=3, tol=SETTLED_TOL, check_settled=True):
-    """Seconds from t_event until the harmonic-n envelope of x stays above
-    frac * its settled value (mean envelope over window, for good).
+def settled_level(t, x, f0, n, window, periods=1, parts=3):
+    """(mean, spread) of the harmonic-n envelope of x inside window.
 
-    Raises if the envelope in window moves more than tol (when
-    check_settled), or if it never stays above the threshold.
-    Returns 0.0 if it is above the threshold from t_event on.
+    spread is (max - min) / mean of the means of `parts` equal pieces.
     """
     t0, t1 = _window(np.asarray(t, dtype=float), window)
     tc, env = envelope(t, x, f0, n, periods)
@@ -240,15 +321,35 @@ def startup_time(t, x, f0, n, t_event, window, frac=0.9, periods=1,
     inside = (tc - half >= t0 - 1e-15) & (tc + half <= t1 + 1e-15)
     if inside.sum() < parts:
         raise MeasurementError("settled window too short for the envelope")
-    settled = float(env[inside].mean())
-    if not settled > 0:
+    level = float(env[inside].mean())
+    if not level > 0:
         raise MeasurementError("no harmonic-%d envelope in the settled window" % n)
-    if check_settled:
-        sp = _spread([s.mean() for s in np.array_split(env[inside], parts)])
-        if sp > tol:
-            raise MeasurementError(
-                f"envelope moves {100 * sp:.2f}% across the settled window (> {100 * tol:g}%)")
-    thr = frac * settled
+    return level, _spread([piece.mean() for piece in np.array_split(env[inside], parts)])
+
+
+def startup_time(t, x, f0, n, t_event, window, frac=0.9, periods=1,
+                 parts=3, tol=SETTLED_TOL, check_settled=True, level=None):
+    """Seconds from t_event until the harmonic-n envelope of x stays above
+    frac * level, for good.  level defaults to this run's settled value
+    (mean envelope over window); a step run passes the settled value of
+    the ramp-started run instead.
+
+    Raises if the envelope in window moves more than tol (when
+    check_settled), or if it never stays above the threshold.
+    Returns 0.0 if it is above the threshold from t_event on.
+    """
+    own, sp = settled_level(t, x, f0, n, window, periods, parts)
+    t0 = _window(np.asarray(t, dtype=float), window)[0]
+    if check_settled and sp > tol:
+        raise MeasurementError(
+            f"envelope moves {100 * sp:.2f}% across the settled window (> {100 * tol:g}%)")
+    kind = "settled" if level is None else "reference"
+    if level is None:
+        level = own
+    elif not (np.isfinite(level) and level > 0):
+        raise MeasurementError(f"reference level {level!r} V")
+    tc, env = envelope(t, x, f0, n, periods)
+    thr = frac * float(level)
     idx = np.nonzero(tc >= t_event)[0]
     if idx.size == 0:
         raise MeasurementError("no envelope after t_event")
@@ -256,9 +357,9 @@ def startup_time(t, x, f0, n, t_event, window, frac=0.9, periods=1,
     if below.size == 0:
         return 0.0
     i = below[-1]
-    if i >= env.size - 1:
+    if i >= env.size - 1 or tc[i] >= t0:
         raise MeasurementError(
-            f"harmonic-{n} envelope never stays above {100 * frac:g}% of its settled value")
+            f"harmonic-{n} envelope never stays above {100 * frac:g}% of the {kind} level")
     t_cross = tc[i] + (thr - env[i]) * (tc[i + 1] - tc[i]) / (env[i + 1] - env[i])
     return float(t_cross - t_event)
 
@@ -286,9 +387,8 @@ def settled_check(t, x_diff, x_out, n, window, parts=3, tol=SETTLED_TOL,
     edges = np.linspace(t0, t1, parts + 1)
     freqs, amps = [], []
     for a, b in zip(edges[:-1], edges[1:]):
-        f = frequency(t, x_diff, (a, b))
-        freqs.append(f)
-        amps.append(harmonic_amplitudes(t, x_out, f, [n], (a, b))[n])
+        freqs.append(frequency(t, x_diff, (a, b)))
+        amps.append(segment_amplitudes(t, x_diff, x_out, [n], (a, b))[n])
     fs, as_ = _spread(freqs), _spread(amps)
     return Settled(fs <= tol and as_ <= tol, fs, as_,
                    tuple(map(float, freqs)), tuple(map(float, amps)))
@@ -312,6 +412,8 @@ class PhaseSpacing(NamedTuple):
     error_deg: float     # worst departure from an even 360/N spacing, either sense
     amplitudes: tuple    # fundamental peak volts of each port
     amp_ratio: float     # smallest / largest amplitude
+    lag_deg: tuple       # phase lag from each port to the next, in the sense of rotation
+    amp_spread: float    # (largest - smallest) / mean amplitude
 
 
 def phase_spacing(t, ports, f0, window=None, min_periods=3):
@@ -327,10 +429,15 @@ def phase_spacing(t, ports, f0, window=None, min_periods=3):
     amps = np.abs(ph)
     sp = np.mod(np.roll(phases, -1) - phases, 360.0)
     even = 360.0 / len(ports)
-    err = min(np.max(np.abs(sp - even)), np.max(np.abs(sp - (360.0 - even))))
-    ratio = float(amps.min() / amps.max()) if amps.max() > 0 else 0.0
+    leading, lagging = np.max(np.abs(sp - even)), np.max(np.abs(sp - (360.0 - even)))
+    err = min(leading, lagging)
+    lag = 360.0 - sp if lagging <= leading else sp
+    if amps.max() > 0:
+        ratio, spread = float(amps.min() / amps.max()), float(np.ptp(amps) / amps.mean())
+    else:
+        ratio, spread = 0.0, float("inf")
     return PhaseSpacing(tuple(map(float, phases)), tuple(map(float, sp)), float(err),
-                        tuple(map(float, amps)), ratio)
+                        tuple(map(float, amps)), ratio, tuple(map(float, lag)), spread)
 
 
 def port_amplitude(t, x, f0, window=None, min_periods=3):

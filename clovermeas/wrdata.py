@@ -1,4 +1,5 @@
-"""Reader for ngspice 'wrdata' files written with wr_singlescale and wr_vecnames.
+"""Reader for ngspice 'wrdata' files written with wr_singlescale and wr_vecnames,
+and for the run table a deck writes beside them.
 
 Line 1: vector names separated by blanks, the first one 'time'.
 Then one row per time point, as many floats as names. Anything doubtful
@@ -6,6 +7,7 @@ raises MeasurementError: no zeros, no NaN passed on.
 """
 import math
 import os
+import re
 
 import numpy as np
 
@@ -33,7 +35,7 @@ class Wave:
             if cand in lowered:
                 return self.data[:, lowered.index(cand)]
         raise MeasurementError(
-            f"vector {name!r} not in {self.path or 'wave'}; it has {self.names}")
+            f"vector {name!r} not in {self.path or 'wave'} ({len(self.names) - 1} vectors)")
 
     __getitem__ = column
 
@@ -81,3 +83,61 @@ def read_wrdata(path):
         raise MeasurementError(
             f"{path}:{i + 2}: time not increasing ({data[i - 1, 0]!r} then {data[i, 0]!r})")
     return Wave(names, data, path)
+
+
+# ------------------------------------------------------------- run table
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+            "n": 1e-9, "p": 1e-12, "f": 1e-15}
+_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?s?", re.I)
+
+
+def spice_number(text):
+    """A number as ngspice writes it, or with a scale and a unit of seconds: 1.7E-08, 17n, 13ns."""
+    match = _NUMBER.fullmatch(str(text).strip())
+    if not match:
+        raise MeasurementError(f"{text!r} is not a number")
+    value = float(match[1]) * SUFFIXES.get((match[2] or "").lower(), 1.0)
+    if not math.isfinite(value):
+        raise MeasurementError(f"{text!r} is not a finite number")
+    return value
+
+
+def read_run_table(path):
+    """{run: (stop_s, event_s)} from the table a deck writes before each transient.
+
+    Line 1 is a header; then one line a run: name, stop time, event time.
+    A later line for the same run replaces an earlier one.
+    """
+    if not os.path.isfile(path):
+        raise MeasurementError(f"no run table {path}")
+    with open(path, "r", encoding="ascii", errors="replace") as fh:
+        lines = [line.split() for line in fh.read().splitlines() if line.strip()]
+    if not lines or lines[0][0].lower() != "run":
+        raise MeasurementError(f"{path}: no header line 'run stop_s event_s'")
+    runs = {}
+    for lineno, words in enumerate(lines[1:], start=2):
+        if len(words) != 3:
+            raise MeasurementError(f"{path}:{lineno}: {len(words)} words, need run, stop and event")
+        stop, event = spice_number(words[1]), spice_number(words[2])
+        if not 0 <= event < stop:
+            raise MeasurementError(f"{path}:{lineno}: event {event:g} s is not inside the run (stop {stop:g} s)")
+        runs[words[0]] = (stop, event)
+    if not runs:
+        raise MeasurementError(f"{path}: no runs")
+    return runs
+
+
+def require_complete(wave, t_stop, rel=1e-6):
+    """Raise unless the run reaches its stop time.
+
+    ngspice still writes a clean file when a transient gives up early, so
+    the last time point is the only sign of it.
+    """
+    t_stop = float(t_stop)
+    if not (math.isfinite(t_stop) and t_stop > 0):
+        raise MeasurementError(f"stop time {t_stop!r}")
+    t_end = float(wave.time[-1])
+    if t_end < t_stop * (1.0 - rel):
+        raise MeasurementError(
+            f"{wave.path or 'run'} ends at {t_end * 1e9:.4f} ns, before its stop time {t_stop * 1e9:.4f} ns")
+    return wave

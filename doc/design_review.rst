@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation. The table keeps each finding with its severity, the fix taken in the design, and the run that covers it. Runs are the sign-off benches in signoff/clover_vco.toml unless another file is named.
+The plan was reviewed twice before design work and once after the first whole circuit, by reading and hand calculation. The table keeps each finding with its severity, the fix taken in the design, and the run or test that covers it. Rows 1 to 8 are the first review of the plan, rows 9 to 12 the second, and rows 13 to 22 the review after the first whole circuit. Runs are the sign-off benches in signoff/clover_vco.toml unless another file is named.
 
 .. list-table::
    :header-rows: 1
@@ -15,60 +15,110 @@ The plan was reviewed before design work by reading and hand calculation. The ta
    * - 1
      - One varactor with a fixed level on its other side cannot separate the two modes' windows when VTUNE spans the whole supply. Push-push then sits in depletion and does not tune.
      - serious
-     - VTUNE spans 0 to 0.5 V. A band section (source-drain at VDD in triple-push, at VSS in push-push) and a tuning section on VTREF share one gate node (cells/varactor.sp, cells/bias.sp).
-     - varactor tables at three corners (scripts/tables.py), range_pp and range_tp rows of the vco bench
+     - VTUNE spans 0 to 0.5 V. A band section switches between VDD and VSS with the mode, and the tuning sections are parked by the mode (cells/varactor.sp, cells/bias.sp).
+     - range_pp and range_tp rows of the vco bench, port bench
    * - 2
      - The varactor ratio budget did not close. Short sg13_lv devices are limited by overlap capacitance and long ones by Q.
      - serious
-     - The varactor table decides the geometry (L = 0.2 um, 1 um fingers). The unreachable ratio is reported with its analysis, and the overlap row stays pending.
-     - doc/band_ratio.md, tables/band_ratio.csv, overlap row
+     - The trade-off note weighs band-section length and size against tank Q and core current. The unreachable ratio is reported with its figures, and the overlap row stays pending.
+     - doc/band_ratio.md, tables/tradeoff.csv, overlap row
    * - 3
      - The overlap margin was smaller than the slow_cold shift of the fixed capacitances.
      - serious
-     - Not fixed, because the overlap is not reached at tt either. The row is run at every corner and listed as pending.
+     - Not fixed, because the overlap is not reached at tt either (-9.3% in the trade-off). The row runs at every corner and stays pending.
      - overlap row at every corner
    * - 4
      - A core current set from the power budget drives about twice the budgeted swing and saturates the HBTs at slow_cold.
      - serious
-     - Core current is set from the port amplitude (about 2.8 mA per HBT for 0.3 V in triple-push).
-     - port amplitude and vbc_peak_v printed by the vco bench, vce_peak row
+     - Superseded by finding 13. The core is sized from the port loss, and the vco bench prints the port amplitude and Vbc of every run.
+     - amp_v and vbc_peak_v of every vco run, vce_peak row
    * - 5
      - Off cores switched at base and tail exceed 1.6 V Vce in push-push.
      - serious
-     - Cores B and C are switched off at their tails only, with their base bias kept on.
+     - Superseded by finding 20: bases to VSS and emitters held near 0.4 V.
      - vce_peak row at fast_hot over every run, both MODE steps included
    * - 6
      - A current-source tail removes the wanted harmonic current from CN.
      - serious
-     - Every HBT has its own emitter node with 1 pF of cap_cmim and its own tail.
+     - Every HBT has its own emitter node with 2.4 pF of cap_cmim and its own tail.
      - pout_pp and pout_tp rows
    * - 7
      - Starting from VDD = 0 can stall npn13G2 self-heating, worst at -40 C.
      - serious
-     - Self-heating is kept on. The stall that appeared was cured with reltol=1e-3 (doc/failures.md).
+     - Self-heating is kept on. Every bench runs with trapezoidal integration at reltol 1e-3 (doc/failures.md).
      - startup_ramp row at slow_cold
    * - 8
      - Short transients cannot judge 10 ns start-up rows.
      - moderate
-     - One event per run, 10 ns after it and a settled window of more than 30 periods. Figures fail when the frequency or the envelope still moves by 1%.
-     - startup rows, the settled check and its pytest cases (tests/test_wave_run.py)
+     - One event per run. The settled window opens 12 ns after it, at least 30 periods long, and figures fail when the frequency or the wanted harmonic still moves by 1%.
+     - startup rows, the settled check and its cases in tests/test_wave_run.py and tests/test_bench_posts.py
    * - 9
      - A MODE step into triple-push can stay in the push-push pattern while the start-up figure passes against its own residual level.
      - serious
-     - Each HBT has its own tail and emitter cap. The step start-up is referenced to the wanted-harmonic level of the ramp-started run at the same VTUNE, and a triple-push run fails unless its ports are within 10 degrees of 120-degree spacing.
-     - step_start_ns and tp_phase_err_deg of the vco bench
+     - Each HBT has its own tail and emitter cap. The step start-up is judged against the ramp-started run at the same VTUNE, and a triple-push run fails unless its ports are within 10 degrees of 120-degree spacing.
+     - step_start_ns and the port spacing of every triple-push run, tests/test_bench_posts.py (uneven ports, step against its reference)
    * - 10
      - The rejection figure left out the harmonics that the cancellation does not remove (4f in push-push, 6f in triple-push).
      - serious
      - Rejection compares the wanted harmonic with every other harmonic up to twice its order.
-     - rejection rows, the rejection cases in tests/test_wave_figures.py
+     - rejection rows, the rejection cases in tests/test_wave_figures.py and tests/test_bench_posts.py
    * - 11
      - The varactor gates cannot settle within 10 ns of a supply ramp through a 1 kohm VTUNE source and large DC blocks.
      - serious
-     - VTUNE is driven from 50 ohm in the benches and each gate feed is about 670 ohm. A run fails unless every gate is within 20 mV of VTUNE when its window opens.
-     - gate check of the vco bench post script
+     - VTUNE is driven from 50 ohm, each gate feed is 500 ohm and each block five times its sections. A run's window opens only once every gate is within 20 mV of its level.
+     - gate_settle_ns of every run, tests/test_run_checks.py and tests/test_bench_posts.py
    * - 12
      - One tuning section cannot give the two capacitance swings of the tank budget.
      - moderate
-     - Both bands were recomputed with one common tuning swing, and the clover inductance was lowered to 67.4 pH so that both bands stay in the W-band.
-     - range_pp, range_tp, main_wband_low and main_wband_high rows
+     - Each band has its own tuning section, parked at a flat end of its curve in the other mode.
+     - range_pp and range_tp rows, port bench
+   * - 13
+     - The triple-push current budget ignored the vector sum, so the first cut reached 0.10 V at the ports and -33 to -36 dBm at OUT.
+     - serious
+     - Each HBT carries 5.4 mA (Nx = 4) with a coupling ratio near 0.75. The margin over the port loss is 1.9 at slow_cold in triple-push at VTUNE 0.5 V and 1.8 to 2.2 at tt, short of the 2 and 3 asked for (signoff/pending).
+     - port bench, pout rows, startup rows at slow_cold
+   * - 14
+     - Bias start-up is slower than the whole start-up budget (tails 6.5 ns after the ramp).
+     - serious
+     - Each tail line is driven by a loop with a pull-up from VDD, and IREF is sunk at the loop's comparison node. At tt every output settles within 2.9 ns of the ramp and 1.7 ns of a MODE edge.
+     - benches/bias.sp (settling times at each corner), startup_ramp
+   * - 15
+     - The MODE step runs measured a second ramp, because the step came at 6 ns.
+     - serious
+     - The step comes 12 ns after the ramp, once the first mode has settled.
+     - startup_step
+   * - 16
+     - Triple-push balanced slowly, so rejection read 9 to 10 dBc in the window.
+     - serious
+     - Stronger cores and the 120-degree check on every triple-push run.
+     - rejection rows, port spacing of every triple-push run
+   * - 17
+     - An aborted transient passes as a short run.
+     - serious
+     - The deck writes every run's stop time to a run table, and a run that ends before it fails.
+     - tests/test_run_checks.py and tests/test_bench_posts.py (a clean file cut at a row boundary)
+   * - 18
+     - The parked bank needs L of at least 0.25 um.
+     - serious
+     - The band and tuning sections use L = 0.25 um. The trade-off note gives the ratio for 0.25 to 0.45 um.
+     - doc/band_ratio.md, overlap row
+   * - 19
+     - Peak-fT density gives too little gm, and shared-gate inverted sections lose their flat top at slow_cold.
+     - serious
+     - The cores run at 1.35 mA per Nx, below the fT peak. The band section has its own block with its gate at VSS.
+     - port bench at slow_cold, pdc_tp row
+   * - 20
+     - Reverse-biased off cores bring back the Vce failure when their emitters are discharged.
+     - serious
+     - The bases of cores B and C go to VSS and their emitters are held near 0.4 V through about 2 kohm from the HOLD level.
+     - vce_peak row at fast_hot, off-emitter voltages printed by the vco bench
+   * - 21
+     - The vco deck would pass its time-out.
+     - serious
+     - 8-finger varactor cells, start-up noise sampled every 5 ps, trapezoidal integration at 0.5 ps and 16 ns ramp runs bring a run to about 12 s per simulated ns. The deck is given 60 minutes.
+     - CI time
+   * - 22
+     - The gates cannot settle in 5 ns without loading the tank.
+     - moderate
+     - Feeds of 500 ohm and blocks of five times their sections, and start-up judged on the envelope.
+     - gate_settle_ns of every run

@@ -222,3 +222,24 @@ def test_phase_spacing_standing_pattern_is_not_three_phase():
     ports[1] = 0.9 + 0.6 * np.cos(W * t - np.radians(150))
     ports[2] = 0.9 + 0.6 * np.cos(W * t - np.radians(240))
     assert cm.phase_spacing(t, ports, F0).error_deg == pytest.approx(30, abs=0.5)
+
+
+def test_segment_amplitudes_hold_through_a_slow_drift():
+    # 0.4% linear chirp over 4 ns: one DFT over the window loses the 3rd harmonic, segments do not
+    t = np.linspace(0, 4e-9, 160001)
+    f0 = 32e9 * (1 + 0.001 * t / 1e-9)
+    phase = 2 * np.pi * np.cumsum(f0) * (t[1] - t[0])
+    ref = np.cos(phase)
+    out = 0.05 * np.cos(3 * phase) + 0.002 * np.cos(6 * phase)
+    whole = cm.harmonic_amplitudes(t, out, cm.frequency(t, ref), [3, 6])
+    parts = cm.segment_amplitudes(t, ref, out, [3, 6], (0, 4e-9))
+    assert parts[3] == pytest.approx(0.05, rel=0.01)
+    assert parts[6] == pytest.approx(0.002, rel=0.03)
+    assert whole[3] < 0.97 * 0.05
+
+
+def test_segment_amplitudes_need_a_whole_segment():
+    t = np.linspace(0, 0.1e-9, 4001)
+    x = np.cos(2 * np.pi * 32e9 * t)
+    with pytest.raises(cm.MeasurementError):
+        cm.segment_amplitudes(t, x, x, [1], (0, 0.1e-9))

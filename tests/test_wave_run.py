@@ -30,7 +30,7 @@ def make_run(tmp_path, grow_to_end=False):
 
 
 def test_measure_run_triple_push(tmp_path):
-    r = cm.measure_run(make_run(tmp_path), n=3, t_event=T_EV,
+    r = cm.measure_run(make_run(tmp_path), n=3, t_event=T_EV, wait=10e-9,
                        phase_ports=["v(p1)", "v(p2)", "v(p3)"])
     assert r["f0_hz"] == pytest.approx(F0, rel=1e-4)
     assert r["fout_hz"] == pytest.approx(3 * F0, rel=1e-4)
@@ -48,4 +48,19 @@ def test_measure_run_triple_push(tmp_path):
 
 def test_measure_run_unsettled_raises(tmp_path):
     with pytest.raises(cm.MeasurementError, match="not settled"):
-        cm.measure_run(make_run(tmp_path, grow_to_end=True), n=3, t_event=T_EV)
+        cm.measure_run(make_run(tmp_path, grow_to_end=True), n=3, t_event=T_EV, wait=10e-9)
+
+
+def test_measure_run_stop_time_and_diagnostics(tmp_path):
+    path = make_run(tmp_path, grow_to_end=True)
+    with pytest.raises(cm.MeasurementError, match="before its stop time"):
+        cm.measure_run(path, n=3, t_event=T_EV, wait=10e-9, t_stop=12.5e-9)
+    # an unsettled run still hands back what it measured on the way
+    with pytest.raises(cm.MeasurementError, match="not settled") as caught:
+        cm.measure_run(path, n=3, t_event=T_EV, wait=10e-9, t_stop=11.99e-9,
+                       phase_ports=["v(p1)", "v(p2)", "v(p3)"])
+    found = caught.value.found
+    assert found["window"] == pytest.approx((10.5e-9, 12e-9))
+    assert found["f0_hz"] == pytest.approx(F0, rel=1e-3)
+    assert found["phase"].error_deg < 0.5
+    assert "pout_dbm" not in found and "startup_s" not in found

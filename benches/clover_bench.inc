@@ -1,0 +1,45 @@
+* Clover VCO testbench: supply, inputs, start-up noise, the macro, its load and the probe list
+
+* DEFAULTS FOR RUNS BY HAND
+.param vdd=1.2
+.param mode_start=1 mode_end=1 t_step=100n vtune=0.25 noise_ua=12.5
+
+* SUPPLY
+* 1 ns ramp behind 0.1 ohm of regulator output and supply lead
+VS vs 0 pwl(0 0 1n {vdd})
+RS vs vdd 0.1
+
+* INPUTS
+* MODE follows the supply ramp, then steps once at t_step with a 50 ps edge
+VM vm 0 pwl(0 0 1n {mode_start*vdd} {t_step} {mode_start*vdd} {t_step+50p} {mode_end*vdd})
+RM vm mode 1k
+VT vt 0 {vtune}
+RT vt vtune 50
+II iref 0 pwl(0 0 1n 100u)
+RI iref 0 1meg
+
+* MACRO AND LOAD
+XDUT vdd 0 vtune mode iref out clover_vco
+RL out 0 50
+
+* START-UP NOISE
+* Devices are silent in transient. Gaussian currents at the ports stand in for the collector
+* shot noise of two HBTs (about 4e-11 A/rtHz, a new value every 5 ps, white to 100 GHz). Samples of
+* 1 ps made every run step at 0.16 ps and take twice as long. trrandom draws from the
+* run's .option seed, which every reset restores, so each run sees the same noise.
+IN1 0 xdut.p1 dc 0 trrandom(2 5p 0 {noise_ua*1u} 0)
+IN2 0 xdut.p2 dc 0 trrandom(2 5p 0 {noise_ua*1u} 0)
+IN3 0 xdut.p3 dc 0 trrandom(2 5p 0 {noise_ua*1u} 0)
+
+* PROBES
+* Used by save after every reset (a save before reset is lost) and by wrdata.
+* Collectors are the ports and xdut.col, then emitters, bases, tuning gates and band gates.
+.control
+set probes = ( v(xdut.p1) v(xdut.p2) v(xdut.p3) v(out) v(vdd) i(vs) v(vtune) v(xdut.col)
++ v(xdut.xcore.xa.e1) v(xdut.xcore.xa.e2) v(xdut.xcore.xb.e1) v(xdut.xcore.xb.e2)
++ v(xdut.xcore.xc.e1) v(xdut.xcore.xc.e2) v(xdut.xbuf.e)
++ v(xdut.xcore.xa.b1) v(xdut.xcore.xa.b2) v(xdut.xcore.xb.b1) v(xdut.xcore.xb.b2)
++ v(xdut.xcore.xc.b1) v(xdut.xcore.xc.b2) v(xdut.xbuf.b)
++ v(xdut.xcore.xv1.g) v(xdut.xcore.xv2.g) v(xdut.xcore.xv3.g)
++ v(xdut.xcore.xv1.gb) v(xdut.xcore.xv2.gb) v(xdut.xcore.xv3.gb) )
+.endc

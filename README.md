@@ -1,30 +1,41 @@
 # Clover VCO
 
-A switchless dual-band W-band VCO macro on IHP SG13G2. Three cross-coupled npn13G2 cores drive a three-branch clover inductor. With all three cores on (MODE = 1) the ports run 120 degrees apart and the common node CN carries the third harmonic (triple-push). With core A alone (MODE = 0) ports P1 and P2 run in antiphase and CN carries the second harmonic (push-push). The mode acts only through bias, and no switch sits in the tank. Every port carries sg13_lv pMOS varactors behind a cap_cmim DC block. A band section moves with the mode and a tuning section follows the shared VTUNE pin. CN drives a common-emitter buffer into 50 ohms through a bias-T.
+A switchless dual-band W-band VCO macro on IHP SG13G2. Three cross-coupled npn13G2 cores drive a three-branch clover inductor. With all three cores on (MODE = 1) the ports run 120 degrees apart and the common node CN carries the third harmonic (triple-push). With core A alone (MODE = 0) ports P1 and P2 run in antiphase and CN carries the second harmonic (push-push). The mode acts only through bias, and no switch sits in the tank. Every port carries a bank of sg13_lv pMOS varactors behind cap_cmim DC blocks: a band section that moves with the mode, and one tuning section for each mode, parked at a flat end of its curve in the other mode. CN drives a common-emitter buffer into 50 ohms through a bias-T.
 
 ```
             VDD                                      VDD
              | feed choke                             | bias-T choke
    P1 ---Lb--+--Lb--- P2           CN --||-- buffer --+--||-- OUT (50 ohm)
      \       CN      /
-   core C  |Lb|   core A           P1, P2, P3: DC block, band and tuning varactors
+   core C  |Lb|   core A           P1, P2, P3: band, tuning tp and tuning pp sections
        \    P3    /                cores: A across P1-P2, B across P2-P3, C across P3-P1
-         core B                    bias: IREF, MODE -> tails, base bias, VBAND, VTREF, buffer bias
+         core B                    bias: IREF, MODE -> tails, bases, HOLD, VBAND, VT_TP, VT_PP, buffer
 ```
 
 ## Results
 
-Figures are from the schematic (transistor level, kit models, lumped clover and bias-T) at tt, 1.20 V, 27 C, from the vco bench run by `make vco` (`signoff sim signoff/clover_vco.toml vco --corner tt`). The figures of every corner are in the report of `signoff run` (build/signoff/clover_vco/report.json).
+Every figure is from the schematic (transistor level, kit models, estimated wire loads, lumped clover and bias-T) and from one run of `signoff run signoff/clover_vco.toml`: the vco bench at each corner and the rejection bench over ten mismatch samples at tt. The report of a run is build/signoff/clover_vco/report.json.
 
-| Figure | tt, schematic | Run |
-|---|---|---|
-| Triple-push output, VTUNE 0.25 V | 102.1 GHz | `signoff run`, vco bench, ramp_m1_v0.25, read from the unsettled window |
-| Push-push output, VTUNE 0.25 V | 82.8 GHz | `signoff run`, vco bench, ramp_m0_v0.25, read from the unsettled window |
-| Every row of the specification | not measured | `signoff run`: the oscillation starts about 8 ns after the supply ramp, so no run is settled in its window |
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| Triple-push output band | | 92.9 to 102.7 GHz | 92.0 to 104.3 GHz | 93.9 to 102.2 GHz | |
+| Push-push output band | | 78.1 to 84.7 GHz | 76.9 to 83.5 GHz | 79.5 to 85.8 GHz | |
+| Tuning range, triple-push | at least 7% | 10.0% | 12.5% | 8.4% | met |
+| Tuning range, push-push | at least 7% | 8.1% | 8.2% | 7.6% | met |
+| Band overlap | at least 1% | -9.7% | -10.2% | -9.5% | pending |
+| Combined range | at least 13% at tt | 10.0% | | | pending |
+| Lowest and highest output | 75 to 110 GHz | 78.1 / 102.7 GHz | 76.9 / 104.3 GHz | 79.5 / 102.2 GHz | met |
+| Output, push-push, lowest in band | at least -20 dBm | -12.5 dBm | -13.5 dBm | -12.1 dBm | met |
+| Output, triple-push, lowest in band | at least -20 dBm | -19.7 dBm | -25.2 dBm | -16.6 dBm | pending |
+| Rejection, push-push, ten samples | at least 15 dBc | 22.2 to 23.9 dBc | | | met |
+| Rejection, triple-push, ten samples | at least 15 dBc | 3.6 to 22.1 dBc | | | pending |
+| Start-up after the supply ramp | at most 10 ns | 4.7 ns | 6.8 ns | 3.6 ns | met |
+| Start-up after a MODE step | at most 10 ns | 3.1 ns | 5.0 ns | 5.6 ns | met |
+| DC power, triple-push | at most 60 mW at tt | 48.0 mW | | | met |
+| Peak collector-emitter voltage | at most 1.6 V at fast_hot | 1.46 V | 1.41 V | 1.51 V | met |
+| Phase noise, model rows | | | | | not built |
 
-Both modes oscillate at tt in the wanted pattern, but they start late and the settled check fails, so the benches print no row figure yet. signoff/pending lists every row with its reason.
-
-The two bands do not overlap (about 102 GHz against 83 GHz at band centre). The varactor tables show that the capacitance ratio the overlap needs (2.30) is out of reach at the required varactor Q, and the cores add more fixed capacitance than planned (doc/band_ratio.md). The rows that are not met stand in signoff/pending with their reasons.
+At tt band centre the output is -12.2 dBm in push-push and -17.8 dBm in triple-push. Without mismatch the triple-push rejection is 22 to 24 dBc, with the second harmonic as the worst. The bands do not overlap. The trade-off note (doc/band_ratio.md) shows why no band section closes the ratio within the 60 mW limit. signoff/pending lists every row and part that is not met or not built, with its figure and reason.
 
 ## Pins
 
@@ -42,12 +53,22 @@ The two bands do not overlap (about 102 GHz against 83 GHz at band centre). The 
 |---|---|
 | cells/ | core, varactor, bias, buffer, tri_core and the top cell clover_vco |
 | passives/ | lumped clover inductor and bias-T models |
-| benches/ | vco and rejection decks with their post scripts |
-| clovermeas/ | measurement code (harmonics, frequency, envelope, start-up, settled check, band figures) |
-| scripts/tables.py | npn13G2 and varactor device tables, band-ratio sizing (`make tables`) |
-| tables/ | generated device tables |
+| benches/ | vco and rejection decks with their post scripts and shared include, the port bench, the bias bench |
+| clovermeas/ | measurement code (run table, harmonics, frequency, envelope, start-up, settled window, port spacing, band figures) |
+| scripts/tables.py | npn13G2 and varactor device tables (`make tables`) |
+| scripts/tradeoff.py | band-section trade-off from the port bench (`make tradeoff`) |
+| tables/ | generated device and trade-off tables |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | band-ratio note, design review table, design failures |
+| doc/ | trade-off note, design review table, design failures |
+
+## Testbenches
+
+| Bench | Run by | What it shows |
+|---|---|---|
+| vco | `signoff run`, `make vco` (tt) | both modes from a supply ramp at VTUNE 0, 0.25 and 0.5 V, both MODE steps, every vco row |
+| rejection | `signoff run` | both modes at VTUNE 0.25 V over ten mismatch samples |
+| port | `make port` (three corners) | capacitance and conductance per port and per part in each mode's port pattern |
+| bias | `make bias` (tt) | settling of every bias output after the ramp and MODE edges, tail currents, open MODE pin, missing IREF |
 
 ## Use
 
@@ -63,4 +84,4 @@ Set-up and the tests, as CI runs them:
 bash .ci/run
 ```
 
-The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy, scipy, pytest and matplotlib, and the `signoff` tool. `signoff run signoff/clover_vco.toml` runs every bench at the tt, slow_cold and fast_hot corners and the mismatch samples, and holds each figure to the specification. Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints.
+The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy, scipy, pytest and matplotlib, and the `signoff` tool. `signoff run signoff/clover_vco.toml` runs every bench at the tt, slow_cold and fast_hot corners and the mismatch samples, and holds each figure to the specification. It takes about 155 CPU minutes (32 minutes on 8 cores). Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints.

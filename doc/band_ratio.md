@@ -1,103 +1,58 @@
-# Band ratio of the varactor bank
+# Band ratio trade-off
 
-Each tank port sees a fixed capacitance (45 fF in triple-push, 30 fF in push-push) and, through a cap_cmim DC block, two sg13_lv_pmos inversion-mode varactors with a common gate. The gate is the RF node and carries VTUNE (0 to 0.5 V) through the bias path. The n-well is at VDD in both sections.
+The two output bands overlap only if the capacitance at a port in triple-push at VTUNE = 0 is at least 2.30 times the capacitance in push-push at VTUNE = 0.5 V. The clover presents the same inductance to both port patterns, so nothing else can move the push-push fundamental up to 1.5 times the triple-push one. This note weighs that ratio against the loss that the cores must overcome, and records why the present design does not reach it.
 
-- The band section has its source and drain at VDD in triple-push (inverted, high C) and at 0 V in push-push (depleted, low C).
-- The tuning section has its source and drain at VTREF, which tracks the pMOS |Vth| with a fixed offset so that the C-V transition sits inside the tuning range at every corner.
+All figures are from the schematic. The port figures come from the port bench (`make port`, benches/port.sp run by `signoff sim` at each corner). The table below is written by `make tradeoff` (scripts/tradeoff.py) into tables/tradeoff.csv, from the port bench logs of the same run and an AC run of one band-section cell per length.
 
-The two output bands overlap only if C_tp,max / C_pp,min reaches 2.30 at every corner. C_tp,max is taken at VTUNE = 0 in triple-push and C_pp,min at VTUNE = 0.5 V in push-push. Each band must also tune by at least 7 % of its centre with the same tuning section.
+## The port today
 
-All figures below are from device simulation (schematic level, single devices and one port) made by `scripts/tables.py` at the three corners. Tables are in `tables/`.
+Each port carries one core half from each neighbouring core and a varactor bank of three sections behind cap_cmim DC blocks:
 
-## Method
+- a band section of 32 fingers (four cells of 8 x 1 um by 0.25 um), inverted in triple-push and depleted in push-push, with its own block and its gate at VSS;
+- a triple-push tuning section of 64 fingers on VT_TP, parked depleted in push-push;
+- a push-push tuning section of 48 fingers on VT_PP, parked inverted in triple-push.
 
-- The varactor tables use a unit cell of 4 fingers. C and Q at the gate are given per finger at 29 GHz and 43 GHz, for V_G from -0.35 to 0.85 V, with and without a DC block of 10 times the cell maximum (`tables/varactor_pmos.csv`).
-- Triple-push capacitances are taken at 29 GHz and push-push capacitances at 43 GHz.
-- The large-signal capacitance is the describing-function value for a 0.3 V peak swing at the gate. The ratios and ranges used for sizing are large-signal. The small-signal values are listed next to them.
-- The total size is set by C_tp,max of about 330 fF. The tuning share and the VTREF offset are then chosen to give the best worst-corner ratio while both bands keep 7 % at every corner and 8.5 % at tt.
-- The tank inductance is chosen so that the combined output span of all corners is centred on the W-band.
-- The chosen port is then simulated as one netlist per corner (cells repeated, kit cap_cmim). The small-signal ratio from the table model agrees with this port deck within 0.1 %.
+Port bench, tt, per port (capacitance in fF, conductance in mS, tuning sections measured alone at their gate):
 
-Note that the kit RF model contains a fixed gate resistance per device (22 ohm). Q therefore falls quickly with the number of fingers per device, so the bank is built from repeated 4-finger cells instead of one large device. Larger cells give a slightly better C ratio, because the edge fringe is shared, but a lower Q. Only the 4-finger cell is tabulated. The interconnect resistance of the bank is not included.
+| Part | Triple-push, VTUNE 0 (32 GHz) | Push-push, VTUNE 0.5 V (40 GHz) |
+|---|---|---|
+| Whole tri_core | 546 | 286 |
+| Cores | 117, -58 mS | 110, -59 mS (core A 82, cores B and C off 28) |
+| Varactor bank through its blocks | 428, 23.9 mS | 175, 10.1 mS |
+| Band section alone | 124 (Q 3.7) | 41 (Q 6.1) |
 
-## Ratio against Q
+The cores put about 115 fF on every port in both modes. In triple-push that is two on-state halves. In push-push core A alone adds 82 fF at 40 GHz, because the apparent capacitance of an on-state pair rises with frequency, and the off halves of core C add another 28 fF. A fixed capacitance that is the same in both modes pulls the ratio towards 1, and here it is a quarter of the triple-push total.
 
-C_inv / C_dep improves with channel length because the depleted capacitance is mostly overlap and fringe (about 0.85 fF per finger at W = 0.5 um and 1.4 fF per finger at W = 1 um, almost independent of L). The inversion Q falls roughly with L squared. In the table below, Q is the lowest value of the band section in triple-push over VTUNE = 0 to 0.5 V at 29 GHz across the three corners. The ratio is the large-signal worst-corner value of the best sizing for that geometry.
+## Length and size of the band section
 
-| L (um) | W per finger (um) | Q, inversion, worst | C_tp,max / C_pp,min, worst corner | Worst range (%) |
-|---|---|---|---|---|
-| 0.13 | 1.0 | 16.8 | 1.34 | 8.3 |
-| 0.18 | 1.0 | 5.9 | 1.85 | 7.4 |
-| 0.20 | 1.0 | 4.5 | 2.02 | 7.7 |
-| 0.20 | 0.5 | 4.2 | 2.06 | 7.2 |
-| 0.22 | 0.5 | 3.5 | 2.24 | 7.0 |
-| 0.25 | 0.5 | 2.8 | 2.48 | 7.0 |
-| 0.35 | 0.5 | 2.0 | 2.91 | 8.5 |
+The model keeps the cores, the tuning sections, the wiring and the clover Q of 12 as the port bench measured them, replaces the band section by one of another length and size with a block of ten times its inverted capacitance, and places the clover so that the tt push-push bottom sits at 77 GHz. The margin is the cores' negative conductance over the port loss in triple-push at VTUNE 0, where the loss is largest. The tail current is what the cores would need for a margin of 2 at slow_cold, scaled linearly from 5.4 mA, and the power is that of triple-push at tt with the buffer and the bias block.
 
-The full set is in `tables/band_ratio_front.csv`.
+| Band L (um) | Fingers | C ratio, tt | Overlap tt / slow_cold / fast_hot (%) | Tank Q, tp, tt | Margin tt / slow_cold | Tail for 2x (mA) | Triple-push power (mW) | Leeson tp / pp (dBc/Hz) |
+|---|---|---|---|---|---|---|---|---|
+| 0.25 | 32 | 1.88 | -9.3 / -9.5 / -8.7 | 3.3 | 1.76 / 1.54 | 7.0 | 59 | -103 / -104 |
+| 0.25 | 64 | 1.98 | -6.5 / -6.7 / -5.8 | 3.1 | 1.49 / 1.31 | 8.3 | 68 | -104 / -105 |
+| 0.25 | 128 | 2.12 | -2.9 / -3.2 / -2.2 | 2.7 | 1.14 / 1.01 | 10.7 | 85 | -106 / -106 |
+| 0.30 | 32 | 1.94 | -7.6 / -7.7 / -6.9 | 3.0 | 1.59 / 1.40 | 7.7 | 64 | -103 / -104 |
+| 0.30 | 64 | 2.09 | -3.7 / -3.9 / -2.9 | 2.7 | 1.26 / 1.12 | 9.7 | 78 | -104 / -105 |
+| 0.30 | 128 | 2.29 | +1.0 / +0.7 / +1.8 | 2.2 | 0.90 / 0.80 | 13.5 | 105 | -106 / -106 |
+| 0.35 | 64 | 2.17 | -1.9 / -2.0 / -1.1 | 2.3 | 1.08 / 0.96 | 11.2 | 89 | -104 / -105 |
+| 0.35 | 128 | 2.41 | +3.4 / +3.3 / +4.2 | 1.9 | 0.73 / 0.65 | 16.6 | 128 | -105 / -106 |
+| 0.45 | 64 | 2.22 | -0.8 / -0.5 / -0.1 | 1.9 | 0.87 / 0.76 | 14.1 | 110 | -103 / -105 |
+| 0.45 | 128 | 2.49 | +5.0 / +5.4 / +5.6 | 1.4 | 0.55 / 0.48 | 22.4 | 169 | -104 / -106 |
 
-**The ratio of 2.30 cannot be reached while the inversion Q stays at 4.5 or more.** The best ratio at Q of 4.5 or more is 2.02 (L = 0.20 um, W = 1 um). Interpolating between 0.22 um and 0.25 um, a ratio of 2.30 needs L of about 0.23 um, where Q drops to about 3.3. The target of 2.45 needs L = 0.25 um at Q of 2.8.
+The full set, including 0.35 um and 0.45 um at 32 fingers, is in tables/tradeoff.csv. The Leeson figure is an estimate with an assumed core noise factor of 4 and a port amplitude of 0.3 V. It is given at the output harmonic and 10 MHz offset, and the model bench will replace it with one from .noise.
 
-Three effects limit the ratio:
+## What the table shows
 
-- The fixed capacitances (45 fF and 30 fF) have a ratio of only 1.5.
-- The DC block at 10 times the bank maximum scales the inverted capacitance by about 0.91 and the depleted one by about 0.97, which costs about 6 %.
-- A 0.3 V swing keeps the tuning section partly inverted at VTUNE = 0.5 V and partly depleted at VTUNE = 0. This costs a further 3 %. The small-signal ratio at the chosen point is 2.08.
+- The ratio of 2.30 is first reached near L = 0.30 um with 128 band fingers. The tank Q is then 2.2, and the cores would need about 13.5 mA per HBT and 105 mW in triple-push, against the specification's 60 mW.
+- Within 60 mW the best point is the present one (0.25 um, 32 fingers), with an overlap of -9.3% at tt. The next step (0.30 um, 32 fingers) gains 1.8% of overlap for 5 mW, but leaves no margin for the bias block and the buffer.
+- The linear current scaling is optimistic, because a larger core adds its own capacitance in both modes, about 2 fF per mS of negative conductance. The cost of every row above 60 mW is therefore higher still.
+- The phase-noise estimate stays near -103 to -106 dBc/Hz over the whole table. It does not decide the choice.
 
-## Chosen geometry
+We therefore keep the band section at 0.25 um and 32 fingers. The overlap is out of reach at tt with a core that fits the power limit, and this is the first of three recorded attempts on the overlap and main_typical rows, which stay in signoff/pending with their figures. Both bands still meet their range, output and start-up rows at tt.
 
-We keep the geometry that meets the Q limit. It is the recommended starting point until the Q limit or the fixed capacitances are revisited.
+## What would close it
 
-| Item | Value |
-|---|---|
-| Channel length | 0.20 um |
-| Finger width | 1.0 um |
-| Unit cell | 4 fingers, rfmode=1 |
-| Band section | 60 fingers (15 cells) |
-| Tuning section | 36 fingers (9 cells) |
-| DC block | cap_cmim, 45.9 um x 45.9 um (3.17 pF at cap_typ) |
-| VTREF | abs(Vth) + 0.375 V |
-| Tank inductance | 80.6 pH per port |
-
-|Vth| is the zero-body-bias threshold of the same cell at 50 mV drain-source voltage.
-
-## Per-corner figures
-
-Large-signal values, except where noted, from `scripts/tables.py` (`tables/band_ratio.csv`).
-
-| Figure | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| abs(Vth) (V) | 0.400 | 0.483 | 0.312 |
-| VTREF (V) | 0.775 | 0.858 | 0.687 |
-| C_tp,max (fF) | 324.0 | 324.2 | 323.7 |
-| C_tp,min (fF) | 267.6 | 248.8 | 277.5 |
-| C_pp,max (fF) | 208.2 | 209.9 | 206.8 |
-| C_pp,min (fF) | 160.4 | 160.1 | 160.6 |
-| C_tp,max / C_pp,min | 2.02 | 2.03 | 2.02 |
-| Same, small-signal, port deck | 2.08 | 2.09 | 2.07 |
-| Triple-push range (%) | 9.6 | 13.2 | 7.7 |
-| Push-push range (%) | 13.0 | 13.5 | 12.6 |
-| Triple-push output (GHz) | 93.4 to 102.8 | 93.4 to 106.6 | 93.5 to 100.9 |
-| Push-push output (GHz) | 77.7 to 88.5 | 77.4 to 88.6 | 78.0 to 88.5 |
-| Overlap over push-push top (%) | -5.5 | -5.4 | -5.7 |
-| Port Q, triple-push, VTUNE = 0, 29 GHz | 8.1 | 8.5 | 8.0 |
-| Band section Q, inversion, worst | 4.5 | 4.5 | 4.5 |
-
-Both output bands stay inside 75 to 110 GHz at every corner, and both ranges meet 7 %. The bands do not overlap. There is a gap of about 5 GHz between the push-push top (88.5 GHz) and the triple-push bottom (93.4 GHz).
-
-## Open points
-
-- Closing the gap needs a ratio of 2.30 at every corner. This can be done with a Q limit near 3.3 (L = 0.23 um), with lower fixed capacitance in push-push, or with a smaller DC block ratio.
-- The fast_hot triple-push range (7.7 %) is the binding constraint on the tuning share. A smaller tuning section would raise the ratio by a few hundredths.
-- Q does not include layout resistance, so the cell size and the gate routing must be checked after extraction.
-- The large-signal figures assume a quasi-static C(V) and a 0.3 V peak swing. They have not been confirmed in a transient simulation of the oscillator.
-
-## Transistor table
-
-`tables/npn13G2.csv` lists Vbe, gm, gm/IC and fT of npn13G2 for Nx = 1, 2 and 4 at Vce = 0.9 V. IC runs from 0.1 to 3 mA per Nx. fT is |h21| at 10 GHz times 10 GHz, and gm is the real part of y21 at 1 GHz. The fT peak is 341 GHz at tt, 323 GHz at slow_cold and 373 GHz at fast_hot. In every case it occurs at about 2.3 mA per Nx.
-
-## In the whole circuit
-
-The analysis above assumes 45 fF and 30 fF of fixed capacitance per port. In the whole circuit the cores add much more. An AC run of the tri_core alone at tt, with the ports driven in each mode's pattern and the varactors removed (a scratch deck, not one of the project's benches), gave 78 fF in triple-push at 30 GHz and 85 fF in push-push at 42 GHz. Most of it is the base coupling into the on-state HBT inputs, which the start-up margin needs. Because this part is about the same in both modes, it pulls the ratio towards 1. The same run with the varactors in place gave a small-signal C_tp,max / C_pp,min of 1.62.
-
-We therefore give up the overlap and place the two bands inside the W-band instead. The clover inductance was lowered to 67.4 pH, and triple-push sits above push-push with a gap between them. The overlap and the combined range stay pending with the figures of the vco bench. Closing the gap needs a lower fixed capacitance per unit of negative conductance in the cores, or a varactor with a higher ratio at usable Q. Neither is in hand.
+- A core with less capacitance per mS of negative conductance. The npn13G2 pair at 1.35 mA per Nx gives about 2 fF per mS through its coupling path, and that product barely moves with Nx, current or coupling ratio (port bench sweeps at tt).
+- A varactor with a higher inverted-to-depleted ratio at a usable Q. The sg13_lv cell reaches 3.1 at L = 0.25 um and Q 4.1, and 3.7 at 0.35 um only at Q 2.9.
+- A mode-dependent fixed capacitance, for example a switched bank that is only on in triple-push. That needs a switch in the tank, which this macro is meant to avoid.
