@@ -47,6 +47,13 @@ TUNING_TAU = {1: 3.5e-9, 2: 3.8e-9, 3: 3.2e-9}
 BAND_TAU = {1: 3.0e-9, 2: 2.8e-9, 3: 2.6e-9}
 
 
+def grid(t_end, seed=0, dmin=0.05e-12, dmax=0.25e-12):
+    """Random steps between dmin and dmax (ngspice-like TMAX 0.25 ps), ending at t_end."""
+    steps = np.random.default_rng(seed).uniform(dmin, dmax, int(t_end / dmin) + 2)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(t[t < t_end - dmin], t_end)
+
+
 def ramp_kicks():
     kicks = {g: (0.6, TUNING_TAU[k]) for k, g in enumerate(clover.TUNING_GATES, start=1)}
     kicks.update({g: (-0.5, BAND_TAU[k]) for k, g in enumerate(clover.BAND_GATES, start=1)})

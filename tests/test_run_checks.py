@@ -4,16 +4,11 @@ import numpy as np
 import pytest
 
 import clovermeas as cm
+from synthetic_runs import grid
 from clovermeas import MeasurementError, clover
 
 F0 = 30e9
 W = 2 * np.pi * F0
-
-
-def grid(t_end, seed=0, dmin=0.05e-12, dmax=0.25e-12):
-    steps = np.random.default_rng(seed).uniform(dmin, dmax, int(t_end / dmin) + 2)
-    t = np.concatenate(([0.0], np.cumsum(steps)))
-    return np.append(t[t < t_end - dmin], t_end)
 
 
 def write(path, names, cols):

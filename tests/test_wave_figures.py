@@ -4,17 +4,11 @@ import numpy as np
 import pytest
 
 import clovermeas as cm
+from synthetic_runs import grid
 from clovermeas import MeasurementError
 
 F0 = 30e9
 W = 2 * np.pi * F0
-
-
-def grid(t_end, seed=0, dmin=0.05e-12, dmax=0.25e-12):
-    """Random steps between dmin and dmax (ngspice-like TMAX 0.25 ps), ending at t_end."""
-    steps = np.random.default_rng(seed).uniform(dmin, dmax, int(t_end / dmin) + 2)
-    t = np.concatenate(([0.0], np.cumsum(steps)))
-    return np.append(t[t < t_end - dmin], t_end)
 
 
 def tones(t, levels, phases_deg=None, f0=F0, dc=0.0):
