@@ -23,7 +23,8 @@ XPI3 MODEB MODEI VDD VDD sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34
 * (up to about 0.8 mA) and the reference current only sets the balance point.
 * XMRA is one unit finger of the tail. XQRA holds its drain one Vbe below the base level, which
 * tracks the core emitter at every corner (0.15 to 0.40 V), and XRCA takes off the 55 mV that a
-* small HBT at 150 uA sits above an Nx=10 one at 5.1 mA.
+* small HBT at 150 uA sits above an Nx=10 one at 5.1 mA. The cores now run Nx=4 at 5.4 mA, whose Vbe is
+* about 30 mV higher, so the reference drain sits that much above the core emitters.
 * IREF is sunk directly at the comparison node: XPMA returns 0.6 of the XMRA current, and XPEA
 * and XPOA turn the remainder into tail-line drive, so XMRA settles at about 150 uA.
 XMRA XA TAIL_A VSS VSS sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
@@ -92,7 +93,7 @@ XNH2 VGH VGH HR VSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 XRH HR VSS VSS rppd w=0.5u l=31u
 
 * VBAND
-* about 40 ohm each way, for 3.6 mA into the three 1 kohm feeds at an edge
+* about 40 ohm each way, sized for 3.6 mA into three 1 kohm feeds at an edge (the feeds are now 200 ohm)
 XNV VBAND MODEB VSS VSS sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
 XPV VBAND MODEB VDD VDD sg13_lv_pmos w=70u l=0.13u ng=14 as=14.8p ad=13.3p ps=85.92u pd=75.32u
 
