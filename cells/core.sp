@@ -27,13 +27,13 @@ XCE2 E2 VSS cap_cmim w=40u l=40u
 
 * EMITTER HOLD
 * About 2 kohm to the 0.4 V hold level. With the base at VSS in push-push the off emitter stays near 0.4 V,
-* so no off HBT sees more than about 1.2 V collector-emitter. In triple-push it adds about 50 uA.
+* so no off HBT sees more than about 1.2 V collector-emitter. In triple-push it adds up to about 50 uA.
 XRH1 HOLD E1 VSS rppd w=0.5u l=3.9u
 XRH2 HOLD E2 VSS rppd w=0.5u l=3.9u
 
 * TAILS
-* 36 unit fingers of 5 um / 0.3 um at 150 uA each (5.4 mA), mirrored from the bias block. That gives
-* twice the port loss at slow_cold in triple-push at VTUNE 0.5 V (port bench).
+* 36 unit fingers of 5 um / 0.3 um at 150 uA each (5.4 mA), mirrored from the bias block. The port bench
+* gives 1.9 times the port loss at slow_cold in triple-push at VTUNE 0.5 V, short of the 2 sought.
 XMT1 E1 TAIL VSS VSS sg13_lv_nmos w=180u l=0.3u ng=36 as=35.7p ad=34.2p ps=204.3u pd=193.7u
 XMT2 E2 TAIL VSS VSS sg13_lv_nmos w=180u l=0.3u ng=36 as=35.7p ad=34.2p ps=204.3u pd=193.7u
 

@@ -39,7 +39,7 @@ XCWB GB VSS cparasitic c=3f
 * Cells of 8 fingers (1 um x 0.25 um), source and drain tied. The RF model puts a fixed gate
 * resistance on every device, so larger cells lose Q. L = 0.25 um gives a raw inverted-to-depleted
 * ratio near 3.1 at an inverted Q of 4.1 (29 GHz, tt). Cells of 4 fingers keep Q 5.7 but double
-* the device count, and the whole VCO then runs 40% slower for 0.3 dB more output.
+* the device count, and the whole VCO then runs 40% slower for about 0.5 dB more output.
 .subckt varactor_band S G VDD
 XM1 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
 XM2 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1

@@ -20,7 +20,7 @@ With reltol=1e-4 and self-heating on, three of four runs stopped about 1 ns afte
 
 ## Varactor Q lost in one large device
 
-A band section of one 48-finger device had a Q near 2 at 29 GHz. The kit RF model adds a fixed gate resistance to every device instance, so the bank is built from repeated small cells. An AC run of one cell at L = 0.25 um gave an inverted Q of 5.7 with 4 fingers, 4.1 with 8 and 3.2 with 12. We use 8-finger cells. The 4-finger bank ran the whole VCO at 16.5 s per simulated ns against 11.5 s, for about 0.3 dB more output.
+A band section of one 48-finger device had a Q near 2 at 29 GHz. The kit RF model adds a fixed gate resistance to every device instance, so the bank is built from repeated small cells. An AC run of one cell at L = 0.25 um gave an inverted Q of 5.7 with 4 fingers, 4.1 with 8 and 3.2 with 12. We use 8-finger cells. The 4-finger bank ran the whole VCO at 16.5 s per simulated ns against 11.5 s, for about 0.5 dB more output.
 
 ## Tail lines slow after the supply ramp
 
