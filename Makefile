@@ -10,12 +10,28 @@ setup:
 tables:
 	python3 scripts/tables.py
 
-# bias block alone from a supply ramp and MODE steps, at tt
+# bias block alone from a supply ramp and MODE steps, at one corner (CORNER=tt by default)
+CORNER ?= tt
+CORNER_tt := mos_tt hbt_typ cap_typ res_typ 1.20 27
+CORNER_slow_cold := mos_ss hbt_wcs cap_wcs res_wcs 1.14 -40
+CORNER_fast_hot := mos_ff hbt_bcs cap_bcs res_bcs 1.26 85
+BIAS_RUN := build/bias/$(CORNER)
+
 bias:
-	mkdir -p build/bias
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/bias/
-	cd build/bias && PDK=ihp-sg13g2 ngspice -b ../../benches/bias.sp > bias.log 2>&1
-	grep -E '^[a-z_0-9]+ = ' build/bias/bias.log
+	@test -n "$(CORNER_$(CORNER))" || { echo "unknown corner $(CORNER)"; exit 1; }
+	mkdir -p $(BIAS_RUN)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BIAS_RUN)/
+	set -- $(CORNER_$(CORNER)); sed \
+	  -e 's|^\.include \.\./cells/|.include $(CURDIR)/cells/|' \
+	  -e "s|^\.lib cornerMOSlv\.lib .*|.lib cornerMOSlv.lib $$1|" \
+	  -e "s|^\.lib cornerHBT\.lib .*|.lib cornerHBT.lib $$2|" \
+	  -e "s|^\.lib cornerCAP\.lib .*|.lib cornerCAP.lib $$3|" \
+	  -e "s|^\.lib cornerRES\.lib .*|.lib cornerRES.lib $$4|" \
+	  -e "s|^\.param vdd=.*|.param vdd=$$5|" \
+	  -e "s|^\.temp .*|.temp $$6|" \
+	  benches/bias.sp > $(BIAS_RUN)/bias.sp
+	cd $(BIAS_RUN) && PDK=ihp-sg13g2 ngspice -b bias.sp > bias.log 2>&1
+	grep -E '^[a-z_0-9]+ = ' $(BIAS_RUN)/bias.log
 
 # port admittance of the tri_core at every corner, for the trade-off note
 port:

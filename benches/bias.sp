@@ -39,15 +39,18 @@ VIH HOLDO HOLD 0
 * CORE HALVES
 * one HBT of a core with its own emitter, tail device and HOLD resistor
 .subckt half TAIL BIAS HOLD VDD VSS
-XT D TAIL VSS VSS sg13_lv_nmos w=170u l=0.3u ng=34 as=33.8p ad=32.3p ps=193.5u pd=182.9u
+XT D TAIL VSS VSS sg13_lv_nmos w=180u l=0.3u ng=36 as=35.7p ad=34.2p ps=204.3u pd=193.7u
 VID E D 0
 XCE E VSS cap_cmim w=40u l=40u
-XQ VDD B E VSS npn13G2 Nx=10
-XRB BIAS B VSS rppd w=0.5u l=5.57u
-XCC B VDD cap_cmim w=9u l=9u
-XRH HOLD E VSS rppd w=0.5u l=3.62u
+XQA VDD B E VSS npn13G2 Nx=1
+XQB VDD B E VSS npn13G2 Nx=1
+XQC VDD B E VSS npn13G2 Nx=1
+XQD VDD B E VSS npn13G2 Nx=1
+XRB BIAS B VSS rppd w=0.5u l=5.8u
+XCC B VDD cap_cmim w=20u l=20u
+XRH HOLD E VSS rppd w=0.5u l=1.95u
 XCWB B VSS cparasitic c=4f
-XCWE E VSS cparasitic c=6f
+XCWE E VSS cparasitic c=8f
 .ends half
 XA1 TAIL_A BIAS_A HOLD VDD 0 half
 XA2 TAIL_A BIAS_A HOLD VDD 0 half
@@ -61,21 +64,29 @@ XBRB VDD BB 0 rppd w=0.5u l=7.7u
 XBQ VDD BB BE 0 npn13G2 Nx=4
 XBCE BE 0 cap_cmim w=25.6u l=25.6u
 VIBUF BE BD 0
-XBT BD BUFB 0 0 sg13_lv_nmos w=100u l=0.3u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
+XBT BD BUFB 0 0 sg13_lv_nmos w=190u l=0.3u ng=38 as=37.6p ad=36.1p ps=215.1u pd=204.5u
 
-* VARACTOR SECTION FEEDS
-* three cells a level, each a 1 kohm feed into 2 pF of decoupling
-.subckt sections L VSS
-XR1 L S1 VSS rppd w=1u l=3.6u
-XC1 S1 VSS cap_cmim w=36.5u l=36.5u
-XR2 L S2 VSS rppd w=1u l=3.6u
-XC2 S2 VSS cap_cmim w=36.5u l=36.5u
-XR3 L S3 VSS rppd w=1u l=3.6u
-XC3 S3 VSS cap_cmim w=36.5u l=36.5u
-.ends sections
-XSB VBAND 0 sections
-XST VT_TP 0 sections
-XSP VT_PP 0 sections
+* PORT VARACTORS
+* Section feeds and decoupling as in the varactor cell, ports held at VDD. Each section is one
+* device of the same total width, because the RF cells make the run about ten times longer.
+.subckt ports VBAND VT_TP VT_PP VTUNE VDD VSS
+XRSB VBAND SB VSS rppd w=2u l=1.28u
+XRST VT_TP ST VSS rppd w=2u l=1.28u
+XRSP VT_PP SP VSS rppd w=2u l=1.28u
+XCSB SB VSS cap_cmim w=40u l=40u
+XCST ST VSS cap_cmim w=50u l=50u
+XCSP SP VSS cap_cmim w=40u l=40u
+XCBB VDD GB cap_cmim w=21.6u l=21.6u
+XRGB GB VSS VSS rppd w=1u l=1.6u
+XB SB GB SB VDD sg13_lv_pmos w=32u l=0.25u ng=32 as=7.28p ad=6.08p ps=54.56u pd=44.16u
+XCBT VDD G cap_cmim w=34.6u l=34.6u
+XRGT VTUNE G VSS rppd w=1u l=1.6u
+XT ST G ST VDD sg13_lv_pmos w=64u l=0.25u ng=64 as=14.56p ad=12.16p ps=109.12u pd=88.32u
+XP SP G SP VDD sg13_lv_pmos w=48u l=0.25u ng=48 as=10.92p ad=9.12p ps=81.84u pd=66.24u
+.ends ports
+XV1 VBAND VT_TP VT_PP VTUNE VDD 0 ports
+XV2 VBAND VT_TP VT_PP VTUNE VDD 0 ports
+XV3 VBAND VT_TP VT_PP VTUNE VDD 0 ports
 
 * TUNING CELL PROBES
 * one tuning cell on each level, gate on VTUNE, for the threshold the level must track

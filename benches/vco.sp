@@ -7,6 +7,7 @@
 .include cells/clover_vco.sp
 .include passives/clover.sp
 .include passives/bias_tee.sp
+.include passives/cn_trap.sp
 .include benches/clover_bench.inc
 
 .control

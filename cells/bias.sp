@@ -23,8 +23,10 @@ XPI3 MODEB MODEI VDD VDD sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34
 * (up to about 0.8 mA) and the reference current only sets the balance point.
 * XMRA is one unit finger of the tail. XQRA holds its drain one Vbe below the base level, which
 * tracks the core emitter at every corner (0.15 to 0.40 V), and XRCA takes off the 55 mV that a
-* small HBT at 150 uA sits above an Nx=10 one at 5.1 mA. The cores now run Nx=4 at 5.4 mA, whose Vbe is
-* about 30 mV higher, so the reference drain sits that much above the core emitters.
+* small HBT at 150 uA sits above an Nx=10 one at 5.1 mA. With the present cores the reference drain sits
+* about 60 mV above the emitters at DC, and near the 0.28 to 0.30 V that they ride at while the cores
+* oscillate (tt). A replica centred on the DC level, tried with a rebalanced TAIL_BC loop, raised the
+* triple-push supply current by 4 mA and put the ports 11 degrees off 120.
 * IREF is sunk directly at the comparison node: XPMA returns 0.6 of the XMRA current, and XPEA
 * and XPOA turn the remainder into tail-line drive, so XMRA settles at about 150 uA.
 XMRA XA TAIL_A VSS VSS sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
@@ -66,36 +68,43 @@ XNFO DF VQ TAIL_BC VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u
 XPFS DF MODEB VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * IREF DETECT
-* Without IREF the loops stay off on their own; the weak clamps only hold the tail lines
-* against leakage. They are weak so that a starting loop overrides them before DET rises.
-XPRF DET YA VDDM VDDM sg13_lv_pmos w=0.5u l=0.3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRRF DET VSS VSS rhigh w=0.5u l=68u
+* XPRF copies XPEA, which conducts as soon as IREF is sunk, so NOREF falls with the supply ramp
+* and the clamps never hold back a starting loop. Without IREF only pin leakage (about 1 uA)
+* reaches XPEA, DET stays low and the clamps hold both tail lines at VSS.
+XPRF DET IREF VDD VDD sg13_lv_pmos w=4u l=0.2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XRRF DET VSS VSS rhigh w=0.5u l=26u
 XNRF NOREF DET VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPNR NOREF DET VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNCA TAIL_A NOREF VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNCB TAIL_BC NOREF VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNCA TAIL_A NOREF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNCB TAIL_BC NOREF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * BASE BIAS
+* BIAS_BC charges four bases, each 3 kohm into about 0.5 pF, so its switches are wide enough to
+* hold the pin within 5% while the bases follow.
 XRBA VDDM BIAS_A VSS rppd w=4u l=1.27u
 XCBA BIAS_A VSS cap_cmim w=18u l=18u
-XPBB BIAS_BC MODEB VDDM VDDM sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-XNBB BIAS_BC MODEB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XPBB BIAS_BC MODEB VDDM VDDM sg13_lv_pmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+XNBB BIAS_BC MODEB VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * HOLD
-* XNH1 carries a fixed 25 uA, so HOLD sits one replica Vgs below VGH, which is 25 uA in XRH
-* (0.4 V) plus that Vgs. The pass device XPH2 sources up to about 0.7 mA into the emitters.
+* XNH1 carries a fixed 25 uA, so HOLD follows VGH one XNH1 Vgs down. VGH is the XNH2 Vgs at
+* about 47 uA over 0.31 V in XRH. The doubled reference current charges VGH twice as fast after
+* the ramp. The pass device XPH2 sources up to about 0.7 mA into the emitters.
 XPH1 XH YA VDDM VDDM sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XNH1 XH VGH HOLD VSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPH2 HOLD XH VDD VDD sg13_lv_pmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
 XNHS HOLD TAIL_A VSS VSS sg13_lv_nmos w=1.2u l=0.3u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XPH3 VGH YA VDDM VDDM sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XPH3 VGH YA VDDM VDDM sg13_lv_pmos w=8u l=0.3u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 XNH2 VGH VGH HR VSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRH HR VSS VSS rppd w=0.5u l=31u
+XRH HR VSS VSS rppd w=0.5u l=12.8u
 
 * VBAND
-* about 40 ohm each way, sized for 3.6 mA into three 1 kohm feeds at an edge (the feeds are now 200 ohm)
-XNV VBAND MODEB VSS VSS sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
-XPV VBAND MODEB VDD VDD sg13_lv_pmos w=70u l=0.13u ng=14 as=14.8p ad=13.3p ps=85.92u pd=75.32u
+* The three ports' section feeds load VBAND with about 67 ohm into 9 pF, so each side is about
+* 10 ohm and has its own predriver.
+XNVG VG MODEI VSS VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XPVG VG MODEI VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XNV VBAND VG VSS VSS sg13_lv_nmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
+XPV VBAND VG VDD VDD sg13_lv_pmos w=240u l=0.13u ng=48 as=47.1p ad=45.6p ps=268.8u pd=258.2u
 
 * VT_TP LEVEL
 * Reference: 25 uA through XROT into a diode replica of the tuning device (same L, n-well on
@@ -117,7 +126,7 @@ XNAT ET VRT TT VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 XNBT DT ST TT VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XPCT DT DT VDD VDD sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XPDT ET DT VDD VDD sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-XNTT TT TAIL_A VSS VSS sg13_lv_nmos w=2u l=0.6u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
+XNTT TT TAIL_A VSS VSS sg13_lv_nmos w=4u l=0.6u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u
 XNLT DT TAIL_A VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XNMT ET TAIL_A VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -125,19 +134,19 @@ XNMT ET TAIL_A VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28
 * XPGT copies 0.9 of the sense current against half the tail current, so XNDT turns on only
 * once VT_TP is above VRT
 XPGT GT DT VDD VDD sg13_lv_pmos w=10.8u l=0.3u ng=2 as=3.67p ad=2.05p ps=22.96u pd=11.56u
-XNKT GT TAIL_A VSS VSS sg13_lv_nmos w=1u l=0.6u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
+XNKT GT TAIL_A VSS VSS sg13_lv_nmos w=2u l=0.6u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
 XNJT GT TAIL_A VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XNGT GT GT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNDT VT_TP GT VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XNDT VT_TP GT VSS VSS sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
 
 * output
-* The feeds need about 2.4 mA at a push-push to triple-push edge. XCKT kicks ET down on that
-* edge, because the 40 uA amplifier alone slews the large XPUT gate too slowly.
+* The three 200 ohm feeds draw up to about 10 mA at a push-push to triple-push edge. XCKT kicks
+* ET down on that edge, because the 90 uA amplifier alone slews the large XPUT gate too slowly.
 XPWT UT MODEB VDD VDD sg13_lv_pmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
 XPUT VT_TP ET UT VDD sg13_lv_pmos w=60u l=0.13u ng=15 as=12p ad=12p ps=70u pd=70u
 XCKT MODEB ET cap_cmim w=7u l=7u
 XRST VT_TP VSS VSS rhigh w=0.5u l=26.9u
-XNXT VT_TP MODEB VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XNXT VT_TP MODEB VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u ; empties the three feeds
 
 * VT_PP LEVEL
 * Same reference and amplifier as VT_TP. VT_PP falls from VDD at a triple-push to push-push
@@ -180,4 +189,13 @@ XNDP VT_PP GP VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12
 XPUP VT_PP EP VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 XRSP VT_PP VSS VSS rhigh w=0.5u l=26.9u
 XPXP VT_PP MODEB VDD VDD sg13_lv_pmos w=80u l=0.13u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+
+* WIRE LOADS
+* replica emitter and drain nets, about 20 um each
+XCWQA QA VSS cparasitic c=3f
+XCWXA XA VSS cparasitic c=3f
+XCWQS QS VSS cparasitic c=3f
+XCWXS XS VSS cparasitic c=3f
+XCWQB QB VSS cparasitic c=3f
+XCWXB XB VSS cparasitic c=3f
 .ends bias

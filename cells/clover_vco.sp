@@ -8,7 +8,12 @@ XL P1 P2 P3 CN VDD clover
 * CN TUNING
 * CN plus the buffer input must resonate the branches' common-mode inductance in the output band,
 * which carries the port harmonic currents into CN instead of the port capacitance
-XCN CN VSS cap_cmim w=7.3u l=7.3u
+XCN CN VSS cap_cmim w=10u l=10u
+
+* SECOND-HARMONIC TRAP
+* Port mismatch leaves a common-mode second harmonic in triple-push, and the CN resonance alone passes
+* it only 3 dB below the third. The trap takes it 13 dB below, for about 2 dB of push-push output.
+XTR CN VSS cn_trap
 
 XBUF CN COL BUFB VDD VSS buffer
 XT COL OUT VDD bias_tee

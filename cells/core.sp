@@ -2,16 +2,25 @@
 .subckt core PA PB BIAS TAIL HOLD VSS
 
 * SWITCHING PAIR
-* Nx=4 at 5.4 mA (1.35 mA per Nx): gm/IC near 16 /V. A larger device at a lower density gives more gm
-* per mA but adds its junction and diffusion capacitance to every port in both modes, which costs band ratio.
-XQ1 PA B1 E1 VSS npn13G2 Nx=4
-XQ2 PB B2 E2 VSS npn13G2 Nx=4
+* Nx=4 in all at 5.4 mA (1.35 mA per Nx): gm/IC near 16 /V. A larger device at a lower density gives more
+* gm per mA but adds its junction and diffusion capacitance to every port in both modes, which costs band ratio.
+* Each side is four Nx=1 devices, because the kit draws the HBT area mismatch (10%) once per device whatever
+* its size. Four draws halve the port-capacitance spread that tips triple-push off its 120-degree pattern.
+XQ1A PA B1 E1 VSS npn13G2 Nx=1
+XQ1B PA B1 E1 VSS npn13G2 Nx=1
+XQ1C PA B1 E1 VSS npn13G2 Nx=1
+XQ1D PA B1 E1 VSS npn13G2 Nx=1
+XQ2A PB B2 E2 VSS npn13G2 Nx=1
+XQ2B PB B2 E2 VSS npn13G2 Nx=1
+XQ2C PB B2 E2 VSS npn13G2 Nx=1
+XQ2D PB B2 E2 VSS npn13G2 Nx=1
 
 * BASE COUPLING
-* about 340 fF against about 110 fF of on-state base input, a coupling ratio near 0.75. The hard drive
-* sharpens the collector current pulses: against 180 fF it gives 2 dB more third harmonic at OUT.
-XCC1 PB B1 cap_cmim w=15u l=15u
-XCC2 PA B2 cap_cmim w=15u l=15u
+* about 600 fF against about 110 fF of on-state base input, a coupling ratio near 0.85. The hard drive
+* sharpens the collector current pulses: against 340 fF it gave 1.5 dB more third harmonic at OUT at the top
+* of the triple-push band (tt), and it moves both bands down by 0.7 to 1%.
+XCC1 PB B1 cap_cmim w=20u l=20u
+XCC2 PA B2 cap_cmim w=20u l=20u
 
 * BASE BIAS
 * 3 kohm: about 7 uA of base current drops 20 mV, and the feed loads the base far less than the coupling.
@@ -26,10 +35,11 @@ XCE1 E1 VSS cap_cmim w=40u l=40u
 XCE2 E2 VSS cap_cmim w=40u l=40u
 
 * EMITTER HOLD
-* About 2 kohm to the 0.4 V hold level. With the base at VSS in push-push the off emitter stays near 0.4 V,
-* so no off HBT sees more than about 1.2 V collector-emitter. In triple-push it adds up to about 50 uA.
-XRH1 HOLD E1 VSS rppd w=0.5u l=3.9u
-XRH2 HOLD E2 VSS rppd w=0.5u l=3.9u
+* About 1 kohm to the 0.4 V hold level. With the base at VSS in push-push the off emitter stays near 0.4 V,
+* so no off HBT sees more than about 1.2 V collector-emitter. At 2 kohm the off emitters crept up with a 5 ns
+* time constant, and their junction capacitance moved the push-push output by 1% inside the window.
+XRH1 HOLD E1 VSS rppd w=0.5u l=1.95u
+XRH2 HOLD E2 VSS rppd w=0.5u l=1.95u
 
 * TAILS
 * 36 unit fingers of 5 um / 0.3 um at 150 uA each (5.4 mA), mirrored from the bias block. The port bench

@@ -80,7 +80,7 @@ The plan was reviewed twice before design work and once after the first whole ci
    * - 14
      - Bias start-up is slower than the whole start-up budget (tails 6.5 ns after the ramp).
      - serious
-     - Each tail line is driven by a loop with a pull-up from VDD, and IREF is sunk at the loop's comparison node. At tt every output settles within 2.9 ns of the ramp and 1.7 ns of a MODE edge.
+     - Each tail line is driven by a loop with a pull-up from VDD, and IREF is sunk at the loop's comparison node. With the present core, buffer and varactor loads TAIL_A, BUFB and the bases settle within 3.0 ns of the ramp at every corner, while TAIL_BC, HOLD, VT_TP and VT_PP still miss the 3 ns and 2 ns limits at one corner or more (Design failures, TAIL_BC loop and tuning-level drivers).
      - benches/bias.sp (settling times at each corner), startup_ramp
    * - 15
      - The MODE step runs measured a second ramp, because the step came at 6 ns.

@@ -1,41 +1,45 @@
 # Clover VCO
 
-A switchless dual-band W-band VCO macro on IHP SG13G2. Three cross-coupled npn13G2 cores drive a three-branch clover inductor. With all three cores on (MODE = 1) the ports run 120 degrees apart and the common node CN carries the third harmonic (triple-push). With core A alone (MODE = 0) ports P1 and P2 run in antiphase and CN carries the second harmonic (push-push). The mode acts only through bias, and no switch sits in the tank. Every port carries a bank of sg13_lv pMOS varactors behind cap_cmim DC blocks: a band section that moves with the mode, and one tuning section for each mode, parked at a flat end of its curve in the other mode. CN drives a common-emitter buffer into 50 ohms through a bias-T.
+A switchless dual-band W-band VCO macro on IHP SG13G2. Three cross-coupled npn13G2 cores drive a three-branch clover inductor. With all three cores on (MODE = 1) the ports run 120 degrees apart and the common node CN carries the third harmonic (triple-push). With core A alone (MODE = 0) ports P1 and P2 run in antiphase and CN carries the second harmonic (push-push). The mode acts only through bias, and no switch sits in the tank. Every port carries a bank of sg13_lv pMOS varactors behind cap_cmim DC blocks: a band section that moves with the mode, and one tuning section for each mode, parked at a flat end of its curve in the other mode. CN drives a common-emitter buffer into 50 ohms through a bias-T, and a series trap from CN to VSS takes out the second harmonic that port mismatch leaves in triple-push.
 
 ```
             VDD                                      VDD
              | feed choke                             | bias-T choke
    P1 ---Lb--+--Lb--- P2           CN --||-- buffer --+--||-- OUT (50 ohm)
-     \       CN      /
-   core C  |Lb|   core A           P1, P2, P3: band, tuning tp and tuning pp sections
-       \    P3    /                cores: A across P1-P2, B across P2-P3, C across P3-P1
-         core B                    bias: IREF, MODE -> tails, bases, HOLD, VBAND, VT_TP, VT_PP, buffer
+     \       CN      /             |
+   core C  |Lb|   core A          trap (64 GHz)
+       \    P3    /                |
+         core B                   VSS
+
+P1, P2, P3: band, tuning tp and tuning pp sections
+cores: A across P1-P2, B across P2-P3, C across P3-P1
+bias: IREF, MODE -> tails, bases, HOLD, VBAND, VT_TP, VT_PP, buffer
 ```
 
 ## Results
 
-Every figure is from the schematic (transistor level, kit models, estimated wire loads, lumped clover and bias-T) and from one run of `signoff run signoff/clover_vco.toml`: the vco bench at each corner and the rejection bench over ten mismatch samples at tt. The report of a run is build/signoff/clover_vco/report.json.
+Every figure is from the schematic (transistor level, kit models, estimated wire loads, lumped clover, trap and bias-T) and from one run of `signoff run signoff/clover_vco.toml` in the work tree on the committed circuit: the vco bench at each corner and the rejection bench over ten mismatch samples at tt. The report of a run is build/signoff/clover_vco/report.json.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Triple-push output band | | 92.9 to 102.7 GHz | 92.0 to 104.3 GHz | 93.9 to 102.2 GHz | |
-| Push-push output band | | 78.1 to 84.7 GHz | 76.9 to 83.5 GHz | 79.5 to 85.8 GHz | |
-| Tuning range, triple-push | at least 7% | 10.0% | 12.5% | 8.4% | met |
-| Tuning range, push-push | at least 7% | 8.1% | 8.2% | 7.6% | met |
-| Band overlap | at least 1% | -9.7% | -10.2% | -9.5% | pending |
-| Combined range | at least 13% at tt | 10.0% | | | pending |
-| Lowest and highest output | 75 to 110 GHz | 78.1 / 102.7 GHz | 76.9 / 104.3 GHz | 79.5 / 102.2 GHz | met |
-| Output, push-push, lowest in band | at least -20 dBm | -12.5 dBm | -13.5 dBm | -12.1 dBm | met |
-| Output, triple-push, lowest in band | at least -20 dBm | -19.7 dBm | -25.2 dBm | -16.6 dBm | pending |
-| Rejection, push-push, ten samples | at least 15 dBc | 22.2 to 23.9 dBc | | | met |
-| Rejection, triple-push, ten samples | at least 15 dBc | 3.6 to 22.1 dBc | | | pending |
-| Start-up after the supply ramp | at most 10 ns | 4.7 ns | 6.8 ns | 3.6 ns | met |
-| Start-up after a MODE step | at most 10 ns | 3.1 ns | 5.0 ns | 5.6 ns | met |
-| DC power, triple-push | at most 60 mW at tt | 48.0 mW | | | met |
-| Peak collector-emitter voltage | at most 1.6 V at fast_hot | 1.46 V | 1.41 V | 1.51 V | met |
+| Triple-push output band | | 92.2 to 101.6 GHz | 91.4 to 103.3 GHz | 92.8 to 100.9 GHz | |
+| Push-push output band | | 77.2 to 83.7 GHz | not settled at VTUNE 0.5 V | 78.8 to 85.3 GHz | |
+| Tuning range, triple-push | at least 7% | 9.7% | 12.2% | 8.3% | met |
+| Tuning range, push-push | at least 7% | 8.1% | not measured | 7.9% | pending |
+| Band overlap | at least 1% | -10.1% | not measured | -8.9% | pending |
+| Combined range | at least 13% at tt | 9.7% | | | pending |
+| Lowest and highest output | 75 to 110 GHz | 77.2 / 101.6 GHz | not measured | 78.8 / 100.9 GHz | pending |
+| Output, push-push, lowest in band | at least -20 dBm | -14.9 dBm | not measured | -14.9 dBm | pending |
+| Output, triple-push, lowest in band | at least -20 dBm | -18.3 dBm | -23.8 dBm | -16.1 dBm | pending |
+| Rejection, push-push, ten samples | at least 15 dBc | 24.6 to 25.3 dBc (nine samples) | | | pending |
+| Rejection, triple-push, ten samples | at least 15 dBc | 18.5 to 35.7 dBc (nine samples) | | | pending |
+| Start-up after the supply ramp | at most 10 ns | 5.3 ns | not measured | 4.3 ns | pending |
+| Start-up after a MODE step | at most 10 ns | 4.3 ns | 7.6 ns | 3.2 ns | met |
+| DC power, triple-push | at most 60 mW at tt | 48.4 mW | | | met |
+| Peak collector-emitter voltage | at most 1.6 V at fast_hot | 1.46 V | 1.40 V | 1.52 V | met |
 | Phase noise, model rows | | | | | not built |
 
-At tt band centre the output is -12.2 dBm in push-push and -17.8 dBm in triple-push. Without mismatch the triple-push rejection is 22 to 24 dBc, with the second harmonic as the worst. The bands do not overlap. The trade-off note (doc/band_ratio.md) shows why no band section closes the ratio within the 60 mW limit. signoff/pending lists every row and part that is not met or not built, with its figure and reason.
+At tt band centre the output is -13.6 dBm in push-push and -16.7 dBm in triple-push, with the triple-push ports 1.3 degrees off their 120-degree spacing. Sample 3 of the rejection bench gives no figure, because its run stops 0.8 ns after the supply ramp with 'timestep too small' in a bias replica HBT (doc/failures.md). At slow_cold the push-push run at VTUNE 0.5 V does not settle inside its window, so the push-push rows there are not measured. The bands do not overlap. The trade-off note (doc/band_ratio.md) shows why no band section closes the ratio within the 60 mW limit. signoff/pending lists every row and part that is not met or not built, with its figure and reason.
 
 ## Pins
 
@@ -52,7 +56,7 @@ At tt band centre the output is -12.2 dBm in push-push and -17.8 dBm in triple-p
 | Path | Contents |
 |---|---|
 | cells/ | core, varactor, bias, buffer, tri_core and the top cell clover_vco |
-| passives/ | lumped clover inductor and bias-T models |
+| passives/ | lumped clover inductor, CN trap and bias-T models |
 | benches/ | vco and rejection decks with their post scripts and shared include, the port bench, the bias bench |
 | clovermeas/ | measurement code (run table, harmonics, frequency, envelope, start-up, settled window, port spacing, band figures) |
 | scripts/tables.py | npn13G2 and varactor device tables (`make tables`) |
@@ -68,7 +72,7 @@ At tt band centre the output is -12.2 dBm in push-push and -17.8 dBm in triple-p
 | vco | `signoff run`, `make vco` (tt) | both modes from a supply ramp at VTUNE 0, 0.25 and 0.5 V, both MODE steps, every vco row |
 | rejection | `signoff run` | both modes at VTUNE 0.25 V over ten mismatch samples |
 | port | `make port` (three corners) | capacitance and conductance per port and per part in each mode's port pattern |
-| bias | `make bias` (tt) | settling of every bias output after the ramp and MODE edges, tail currents, open MODE pin, missing IREF |
+| bias | `make bias CORNER=tt` (or slow_cold, fast_hot) | settling of every bias output after the ramp and MODE edges, tail currents, open MODE pin, missing IREF |
 
 ## Use
 

@@ -72,4 +72,42 @@ The port bench gives a ratio C_tp,max / C_pp,min of 1.88 at tt against 2.30 need
 
 ## Triple-push rejection lost under mismatch
 
-Without mismatch the triple-push rejection at tt is 22 to 24 dBc, with the second harmonic as the worst. Over the ten mismatch samples of the rejection bench it fell to 3.6 to 22.1 dBc, and one sample of ten met 15 dBc. The worst sample ran with its port amplitudes 18% apart and its port spacing 9 degrees off. Even a sample within 1 degree and 3.7% gave 11.9 dBc, because each port carries about 30 mV of second harmonic and little of it has to survive the cancellation at CN. No fix is in place. The row stays pending with its figures.
+Without mismatch the triple-push rejection at tt was 22 to 24 dBc, with the second harmonic as the worst. Over the ten mismatch samples of the rejection bench it fell to 3.6 to 22.1 dBc, and one sample of ten met 15 dBc. The worst sample ran with its port amplitudes 18% apart and its port spacing 9 degrees off.
+
+Two causes add up. The kit draws the npn13G2 area mismatch (10%) once per device, whatever its Nx, so each Nx=4 HBT moved its own share of the port capacitance by several percent. The two rotations of the three-phase pattern are degenerate, and this spread locked the counter-rotating one in at up to 10% of the wanted one. Their product is common-mode at twice the fundamental and reaches CN whole. The CN resonance alone passed that second harmonic only 3 dB below the third (AC run of the port common mode to OUT).
+
+- Each side of a core is now four Nx=1 devices, which halves the spread. On its own this lifted five fresh samples to 11.8 to 24.2 dBc.
+- A series trap at 64.4 GHz from CN to VSS (passives/cn_trap.sp) takes the second harmonic 13 dB below the third at OUT, for about 2 dB of push-push output. With both, seven samples of the triple-push run at tt gave 22.2 to 30.4 dBc and no sample missed (schematic, scratch runs of the rejection deck's triple-push run with seeds 1 to 3 and 5 to 8; seed 4 not run). In the signoff run the ten samples gave 18.5 to 35.7 dBc in triple-push and 24.6 to 25.3 dBc in push-push, with sample 3 stopped by the bias replica (last note).
+
+## Bias bench loads out of date
+
+The bias bench still loaded the block with Nx=10 cores, 34-finger tails, a 20-finger buffer tail and 1 kohm section feeds. With the present loads the tail replica drain sat 60 mV above the core emitters at tt, BIAS_BC and VBAND took up to 2.4 ns after a MODE edge, and VT_TP took up to 7 ns after the ramp. The bench now carries the core, buffer and varactor loads as drawn, with one device per varactor section in place of the RF cells. At slow_cold that model settles within 0.12 ns of the RF cells in a tenth of the run time. The VBAND driver and the BIAS_BC switches were widened.
+
+## IREF detector held back the start-up
+
+DET was fed from the YA mirror through 68 um of rhigh, so it rose only once the tail loop had started, and NOREF stayed high for up to 5 ns after the ramp at slow_cold. The clamps therefore had to be weak, and with IREF missing at fast_hot the pin leakage into XPEA still drove the core B and C tails to 62 uA each. DET now copies XPEA, which conducts as soon as IREF is sunk, so the clamps could be made strong. The tails now draw about 2 uA at fast_hot without IREF.
+
+## TAIL_BC loop overshoot with the full core load
+
+The four B and C tails put about 3 pF on TAIL_BC. The loop slews at about 0.6 mA, overshoots at fast_hot and comes back only through its diode pull-down. With the present loads it takes 3.2 ns after the ramp at tt, 3.8 ns at slow_cold, and 6.3 ns after the rising MODE edge at fast_hot (bias bench). A faster loop (XPOB at eight times XPEB, a wider pull-down, a smaller YB mirror), together with replica resistors lengthened to centre the replica drain on the DC emitter level, settled within 3.2 ns on the bias bench. In the whole circuit it raised the triple-push supply current by 4 mA and put the ports 11 degrees off 120 at tt, so it was not kept. The emitters ride at 0.28 to 0.30 V while the cores oscillate, about 60 mV above their DC level, where the old replica already sits.
+
+## Tuning-level drivers slow into 200 ohm feeds
+
+Each level drives about 67 ohm into 10 to 15 pF, and its amplifier slews the large output gate back too slowly, so VT_TP overshot by about 60 mV and took up to 7 ns after the rising edge at fast_hot. Doubling the VT_TP amplifier and its sink reference, with a sink three times wider, brought that to 3.0 to 3.4 ns for about 60 uA. Doubling the VT_PP amplifier in the same way moved the push-push level, because the class-AB balance of its sink shifted, so VT_PP is unchanged. It still takes up to 4.6 ns after the falling edge (fast_hot) and 6.3 ns into push-push with MODE open at slow_cold.
+
+## Push-push output drifting in the window
+
+With the second-harmonic trap and the split HBTs in place, two of ten push-push samples failed the settled check by a hair (1.08% and 1.11% of second-harmonic spread against 1%). The off emitters of cores B and C were still creeping up through their 2 kohm HOLD resistors into 2.4 pF, a 5 ns time constant, and their junction capacitance moved the port tuning. The HOLD resistors are now about 1 kohm, and both samples settle (25.9 and 24.6 dBc, scratch reruns of those two samples).
+
+## Push-push run at slow_cold not settled with 600 fF coupling
+
+The base coupling went from 340 fF to 600 fF, which lifted the triple-push output at tt by 0.7 to 1.5 dB. At slow_cold the push-push run at VTUNE 0.5 V then failed the settled check (2.1% of second-harmonic drift against 1%), because the core A base and emitter were still falling by 20 to 30 mV between 6 and 16 ns. The same run with 340 fF settles (scratch run). With the HOLD resistors back at 2 kohm or the previous bias block it still drifts. No fix is in place, and the push-push rows at slow_cold are pending.
+
+## Timestep too small in a bias replica
+
+Under trapezoidal steps some runs stop with 'timestep too small' in a replica HBT of the bias block (XQRA or XQSB), 0.7 to 0.8 ns after the supply ramp or just after a MODE edge. The replicas have their bases on VDD, and while the loops slew they saturate: XQRA at 0.5 V of forward base-collector bias and XQSB with 30 mV across it. Which run stops depends on the mismatch draw and on every small change of the netlist. In scratch runs of the triple-push ramp at tt, one draw in 16 stopped.
+
+- 3 fF wire loads on the replica nets and 500 ohm collector resistors did not remove it (3 of 24 draws stopped with the resistors).
+- xmu=0.49 completed those draws but stopped others, and it read the triple-push output 0.3 dB low. xmu=0.4 read it 2.4 dB low. Gear at a 0.5 ps limit reads it 1.1 dB low.
+
+The benches keep plain trapezoidal steps. A replica that stays out of saturation is the fix, and it is listed in signoff/pending.
