@@ -4,7 +4,7 @@
 
 * TRAP
 * 100 pH and 61 fF resonate at 64.4 GHz, the triple-push second harmonic at band centre.
-* Q = 12 leaves 3.4 ohm at the notch, about 10 dB below the CN shunt there.
+* Q = 12 leaves 3.4 ohm at the notch.
 LT CN NT 100p
 RT NT NC 3.37
 XCT NC VSS cap_cmim w=6.3u l=6.3u
