@@ -46,7 +46,7 @@ XQA VDD B E VSS npn13G2 Nx=1
 XQB VDD B E VSS npn13G2 Nx=1
 XQC VDD B E VSS npn13G2 Nx=1
 XQD VDD B E VSS npn13G2 Nx=1
-XRB BIAS B VSS rppd w=0.5u l=5.8u
+XRB BIAS B VSS rppd w=0.5u l=2.9u
 XCC B VDD cap_cmim w=20u l=20u
 XRH HOLD E VSS rppd w=0.5u l=1.95u
 XCWB B VSS cparasitic c=4f

@@ -2,7 +2,7 @@
 
 * DEFAULTS FOR RUNS BY HAND
 .param vdd=1.2
-.param mode_start=1 mode_end=1 t_step=100n vtune=0.25 noise_ua=12.5
+.param mode_start=1 mode_end=1 t_step=100n vtune=0.25 noise_ua=8.84
 
 * SUPPLY
 * 1 ns ramp behind 0.1 ohm of regulator output and supply lead
@@ -24,12 +24,14 @@ RL out 0 50
 
 * START-UP NOISE
 * Devices are silent in transient. Gaussian currents at the ports stand in for the collector
-* shot noise of two HBTs (about 4e-11 A/rtHz, a new value every 5 ps, white to 100 GHz). Samples of
-* 1 ps made every run step at 0.16 ps and take twice as long. trrandom draws from the
-* run's .option seed, which every reset restores, so each run sees the same noise.
-IN1 0 xdut.p1 dc 0 trrandom(2 5p 0 {noise_ua*1u} 0)
-IN2 0 xdut.p2 dc 0 trrandom(2 5p 0 {noise_ua*1u} 0)
-IN3 0 xdut.p3 dc 0 trrandom(2 5p 0 {noise_ua*1u} 0)
+* shot noise of two HBTs (about 4e-11 A/rtHz, a new value every 10 ps, white to 50 GHz, which
+* holds the density within 3 dB up to the push-push fundamental). Every new value is a breakpoint:
+* at 5 ps they cost 18% of the run time and at 1 ps twice as much. trrandom draws from the run's
+* .option seed, which every reset restores, so each run sees the same noise.
+.param noise_ts=10p
+IN1 0 xdut.p1 dc 0 trrandom(2 {noise_ts} 0 {noise_ua*1u} 0)
+IN2 0 xdut.p2 dc 0 trrandom(2 {noise_ts} 0 {noise_ua*1u} 0)
+IN3 0 xdut.p3 dc 0 trrandom(2 {noise_ts} 0 {noise_ua*1u} 0)
 
 * PROBES
 * Used by save after every reset (a save before reset is lost) and by wrdata.

@@ -24,7 +24,7 @@ def main():
             failures.append(f"{name}: {error}")
             continue
         try:
-            found = clover.measure(wave, mode, table[name][1], table[name][0])
+            found = clover.measure(wave, mode, table[name].event, table[name].stop)
         except MeasurementError as error:
             failures.append(f"rej_{key}_db: {name}: {error}")
             found = error.found

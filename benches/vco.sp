@@ -20,19 +20,22 @@ set wr_vecnames
 * and 0.01% of gear at 0.25 ps, at half the run time.
 * The window opens 12 ns after the event, because the HBTs warm up with a 5 ns thermal time
 * constant. 16 ns leaves about 130 periods in it.
-* A MODE step comes after the first mode has settled, then 12 ns and the window.
+* A MODE step comes after the first mode has settled and its window has closed, then 12 ns
+* and the window.
 set tmax = 0.5p
 set ramp_stop = 16n
-set step_at = 12n
-set step_stop = 27n
+set step_at = 16n
+set step_stop = 31n
 
 * RUN TABLE
 * Every run's stop and event time go to runs.txt before it starts, for the post script.
+* Up to the step, a step run is the supply-ramp run of its first mode at VTUNE 0.25 V, so that
+* run is not repeated: its line names the step run whose file holds it.
 echo "run stop_s event_s" > runs.txt
 
 * SUPPLY RAMP RUNS
 foreach mode 1 0
-  foreach tune 0 0.25 0.5
+  foreach tune 0 0.5
     alterparam mode_start=$mode
     alterparam mode_end=$mode
     alterparam t_step=100n
@@ -51,15 +54,18 @@ foreach dir 01 10
   if $dir eq 01
     alterparam mode_start=0
     alterparam mode_end=1
+    set start = 0
   else
     alterparam mode_start=1
     alterparam mode_end=0
+    set start = 1
   end
   alterparam t_step=$step_at
   alterparam vtune=0.25
   reset
   save $probes
   echo "step_{$dir} $step_stop $step_at" >> runs.txt
+  echo "ramp_m{$start}_v0.25 $step_at 0 step_{$dir}" >> runs.txt
   tran $tmax $step_stop 0 $tmax
   wrdata step_{$dir}.txt $probes
   destroy all

@@ -37,7 +37,7 @@ def main():
         if name not in waves:
             continue
         try:
-            measured[name] = clover.measure(waves[name], mode, table[name][1], table[name][0])
+            measured[name] = clover.measure(waves[name], mode, table[name].event, table[name].stop)
             found[name] = measured[name]
         except MeasurementError as error:
             failures.append(f"{name}: {error}")
@@ -54,7 +54,7 @@ def main():
                             f"at VTUNE {STEP_TUNE} V to judge the start-up against")
         level = reference["level_v"] if reference else None
         try:
-            measured[name] = clover.measure(waves[name], mode, table[name][1], table[name][0], level)
+            measured[name] = clover.measure(waves[name], mode, table[name].event, table[name].stop, level)
             found[name] = measured[name]
         except MeasurementError as error:
             failures.append(f"{name}: {error}")

@@ -2,9 +2,11 @@
 .subckt bias IREF MODE VDD VSS BIAS_A BIAS_BC TAIL_A TAIL_BC HOLD VBAND VT_TP VT_PP BUFB offset_tp=0.3 offset_pp=0.3
 
 * MIRROR RAIL
-* The reference mirrors return through XRM, so about 0.6 mA drops the 50 mV of the base level.
+* The reference mirrors return through XRM, so about 0.6 mA drops the base level 70 mV below VDD.
 * Tail drivers and level drivers sit on VDD, so their transients do not move the bases.
-XRM VDD VDDM VSS rppd w=8u l=2.19u
+* A lower base level sheds triple-push rejection (about 2 dB nominal for 20 mV at tt), a higher one
+* output, since the Vbc peaks grow with it.
+XRM VDD VDDM VSS rppd w=8u l=3.07u
 XCM VDDM VSS cap_cmim w=32u l=32u
 
 * MODE INPUT
@@ -21,17 +23,12 @@ XPI3 MODEB MODEI VDD VDD sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34
 * The first cut mirrored IREF into a diode on the tail gate line, so 100 uA alone slewed the
 * line and its 0.5 pF hold cap (6.5 ns). Here a loop drives the line from VDD through XPOA
 * (up to about 0.8 mA) and the reference current only sets the balance point.
-* XMRA is one unit finger of the tail. XQRA holds its drain one Vbe below the base level, which
-* tracks the core emitter at every corner (0.15 to 0.40 V), and XRCA takes off the 55 mV that a
-* small HBT at 150 uA sits above an Nx=10 one at 5.1 mA. With the present cores the reference drain sits
-* about 60 mV above the emitters at DC, and near the 0.28 to 0.30 V that they ride at while the cores
-* oscillate (tt). A replica centred on the DC level, tried with a rebalanced TAIL_BC loop, raised the
-* triple-push supply current by 4 mA and put the ports 11 degrees off 120.
+* XMRA is one unit finger of the tail, and cascode XNQA holds its drain at the core emitter level
+* (see CASCODE LEVEL).
 * IREF is sunk directly at the comparison node: XPMA returns 0.6 of the XMRA current, and XPEA
 * and XPOA turn the remainder into tail-line drive, so XMRA settles at about 150 uA.
 XMRA XA TAIL_A VSS VSS sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XRCA QA XA VSS rppd w=1u l=2.55u
-XQRA YA VDD QA VSS npn13G2 Nx=1
+XNQA YA VC XA VSS sg13_lv_nmos w=16u l=0.3u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; wide, keeps 60 mV of Vds margin at fast_hot
 XPDA YA YA VDDM VDDM sg13_lv_pmos w=23u l=0.3u ng=12 as=4.95p ad=4.37p ps=31.99u pd=27.56u
 XPMA IREF YA VDDM VDDM sg13_lv_pmos w=14.2u l=0.3u ng=7 as=3p ad=3p ps=19.17u pd=19.17u
 XPEA IREF IREF VDD VDD sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -44,11 +41,9 @@ XRBUF TAIL_A BUFB VSS rppd w=0.5u l=1.67u
 * drain level, so XMRB, and with it every core B and C tail, copies the core A tail current.
 XMSB XS TAIL_A NS VSS sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XNSS NS MODEI VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; off in push-push, wide for a 1 mV drop
-XRCS QS XS VSS rppd w=1u l=2.55u
-XQSB EB VDD QS VSS npn13G2 Nx=1
+XNQS EB VC XS VSS sg13_lv_nmos w=16u l=0.3u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 XMRB XB TAIL_BC VSS VSS sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XRCB QB XB VSS rppd w=1u l=2.55u
-XQRB YB VDD QB VSS npn13G2 Nx=1
+XNQB YB VC XB VSS sg13_lv_nmos w=16u l=0.3u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 XPDB YB YB VDDM VDDM sg13_lv_pmos w=30u l=0.3u ng=15 as=6p ad=6p ps=38u pd=38u
 XPMB EB YB VDDM VDDM sg13_lv_pmos w=28.4u l=0.3u ng=14 as=6p ad=5.4p ps=38.38u pd=33.72u
 XPEB EB EB VDD VDD sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -56,6 +51,32 @@ XPOB TAIL_BC EB VDD VDD sg13_lv_pmos w=8u l=0.2u ng=4 as=2.12p ad=1.52p ps=14.12
 XNPB TAIL_BC TAIL_BC VSS VSS sg13_lv_nmos w=1.2u l=0.3u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XPXB EB MODEI VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNXB TAIL_BC MODEB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* EB CLAMP
+* XQEB and XREB catch EB while the loop slews up, which bounds the XPOB drive and with it the
+* TAIL_BC overshoot after a rising MODE edge. At DC EB sits 0.4 to 0.6 V below VDD and the clamp
+* carries no current. XREB sets how hard it catches: a lower value slows TAIL_BC after the ramp
+* and a higher one after a rising MODE edge, both most at fast_hot.
+XQEB VDD VDD QE VSS npn13G2 Nx=1
+XREB QE EB VSS rppd w=1u l=17.5u
+
+* CASCODE LEVEL
+* XQLV runs at the finger current, and XRLV takes off the 55 mV that an HBT at 150 uA sits above
+* a core HBT at 1.35 mA, so XL tracks the core emitters at every corner (0.15 to 0.40 V).
+* XNLV stacks one Vgs on XL at the cascode current density, so the cascodes put XA, XS and XB at XL.
+* Every HBT in the block has its collector on VDD with its base, so none can saturate. Replicas
+* with their collectors on the mirror diodes ran up to 0.65 V of forward base-collector bias while
+* the loops slewed, and some mismatch runs stopped there with 'timestep too small'.
+* XRLC rather than a copy of the YA mirror feeds XNLV, so VC is up before any finger conducts.
+* With the present cores the finger drains sit about 60 mV above the emitters at DC, and near the
+* 0.28 to 0.30 V that they ride at while the cores oscillate (tt). A level centred on the DC
+* emitters, tried with a rebalanced TAIL_BC loop, raised the triple-push supply current by 4 mA
+* and put the ports 11 degrees off 120.
+XQLV VDD VDD QL VSS npn13G2 Nx=1
+XRLV QL XL VSS rppd w=1u l=2.55u
+XMLV XL TAIL_A VSS VSS sg13_lv_nmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; XQLV and XNLV currents
+XNLV VC VC XL VSS sg13_lv_nmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; a quarter of a cascode
+XRLC VDD VC VSS rppd w=0.5u l=19u ; about 40 uA
 
 * TAIL_BC FOLLOWER
 * XNFO follows TAIL_A one replica Vgs down, so it lifts TAIL_BC most of the way within a few
@@ -79,8 +100,8 @@ XNCA TAIL_A NOREF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 XNCB TAIL_BC NOREF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * BASE BIAS
-* BIAS_BC charges four bases, each 3 kohm into about 0.5 pF, so its switches are wide enough to
-* hold the pin within 5% while the bases follow.
+* BIAS_BC charges four bases, each 1.5 kohm into about 0.7 pF, through wide switches. Their charging
+* current also sags the mirror rail, and with it BIAS_A, for 2 to 3 ns after a rising MODE edge.
 XRBA VDDM BIAS_A VSS rppd w=4u l=1.27u
 XCBA BIAS_A VSS cap_cmim w=18u l=18u
 XPBB BIAS_BC MODEB VDDM VDDM sg13_lv_pmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
@@ -191,11 +212,12 @@ XRSP VT_PP VSS VSS rhigh w=0.5u l=26.9u
 XPXP VT_PP MODEB VDD VDD sg13_lv_pmos w=80u l=0.13u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 
 * WIRE LOADS
-* replica emitter and drain nets, about 20 um each
-XCWQA QA VSS cparasitic c=3f
+* finger drain, level and clamp nets, about 20 um each, and the VC line to the three cascodes
 XCWXA XA VSS cparasitic c=3f
-XCWQS QS VSS cparasitic c=3f
 XCWXS XS VSS cparasitic c=3f
-XCWQB QB VSS cparasitic c=3f
 XCWXB XB VSS cparasitic c=3f
+XCWQL QL VSS cparasitic c=3f
+XCWXL XL VSS cparasitic c=3f
+XCWQE QE VSS cparasitic c=3f
+XCWVC VC VSS cparasitic c=6f
 .ends bias

@@ -23,10 +23,11 @@ XCC1 PB B1 cap_cmim w=20u l=20u
 XCC2 PA B2 cap_cmim w=20u l=20u
 
 * BASE BIAS
-* 3 kohm: about 7 uA of base current drops 20 mV, and the feed loads the base far less than the coupling.
-* When the core is off the feed stays high-impedance, so the coupling capacitor sees only the junction.
-XRB1 BIAS B1 VSS rppd w=0.5u l=5.8u
-XRB2 BIAS B2 VSS rppd w=0.5u l=5.8u
+* 1.5 kohm: about 13 uA of base current drops 20 mV. At 3 kohm the drop followed the HBTs' 5 ns warm-up,
+* and the push-push run at slow_cold drifted through its window. The feed still loads the base far
+* less than the coupling, and an off core's coupling capacitor sees only the junction.
+XRB1 BIAS B1 VSS rppd w=0.5u l=2.9u
+XRB2 BIAS B2 VSS rppd w=0.5u l=2.9u
 
 * EMITTER RF GROUND
 * Each HBT keeps its own emitter node, cap and tail. A shared emitter lets the two devices driven hardest

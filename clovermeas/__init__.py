@@ -1,7 +1,8 @@
 """clovermeas: figures of the Clover VCO transient benches (numpy, scipy).
 
 Read a run:      read_wrdata(path) -> Wave (wave.time, wave['v(out)'], wave.diff(a, b)),
-                 read_run_table(path) -> {run: (stop_s, event_s)}, require_complete(wave, stop)
+                 read_run_table(path) -> {run: Run(stop_s, event_s, source)}, require_complete(wave, stop),
+                 first_part(wave, stop)
 One call:        measure_run(wave_or_path, n, t_event, ports=('v(p1)','v(p2)'), out='v(out)',
                  t_stop=..., gates=[(gate, level), ...])
 Pieces:          frequency, harmonic_amplitudes / segment_amplitudes / harmonic_powers_dbm, rejection,
@@ -14,7 +15,7 @@ Every doubtful input or unsettled run raises MeasurementError.
 from .errors import MeasurementError
 from .units import (R_LOAD, dbm_to_vpeak, dbm_to_watts, vpeak_to_dbm,
                     vpeak_to_watts, watts_to_dbm)
-from .wrdata import Wave, read_run_table, read_wrdata, require_complete, spice_number
+from .wrdata import Run, Wave, first_part, read_run_table, read_wrdata, require_complete, spice_number
 from .wave import (ENVELOPE_PERIODS, GATE_TOL, PHASE_TOL_DEG, SETTLE_WAIT, SETTLED_PERIODS,
                    SETTLED_TOL, PhaseSpacing, Rejection, Settled, default_others, envelope,
                    frequency, gate_settle_time, harmonic_amplitudes, harmonic_powers_dbm,

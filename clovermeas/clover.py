@@ -9,7 +9,7 @@ import numpy as np
 
 from .errors import MeasurementError
 from .run import OWN, mean_power, measure_run
-from .wrdata import read_run_table, read_wrdata, require_complete
+from .wrdata import first_part, read_run_table, read_wrdata, require_complete
 
 PORTS = ("v(xdut.p1)", "v(xdut.p2)", "v(xdut.p3)")
 OUT = "v(out)"
@@ -40,10 +40,15 @@ def run_table(folder):
 
 
 def load(folder, name, table):
-    """The waveforms of one run, which must reach the stop time in the run table."""
+    """The waveforms of one run, which must reach the stop time in the run table.
+
+    A run held as the first part of another is cut from that run's file.
+    """
     if name not in table:
         raise MeasurementError(f"no line for {name} in the run table")
-    return require_complete(read_wrdata(os.path.join(folder, f"{name}.txt")), table[name][0])
+    run = table[name]
+    wave = require_complete(read_wrdata(os.path.join(folder, f"{run.source}.txt")), run.stop)
+    return wave if run.source == name else first_part(wave, run.stop)
 
 
 def stress(wave):

@@ -9,6 +9,8 @@ import math
 import os
 import re
 
+from typing import NamedTuple
+
 import numpy as np
 
 from .errors import MeasurementError
@@ -102,10 +104,19 @@ def spice_number(text):
     return value
 
 
-def read_run_table(path):
-    """{run: (stop_s, event_s)} from the table a deck writes before each transient.
+class Run(NamedTuple):
+    """One line of the run table: stop and event time, and the file that holds the run."""
+    stop: float
+    event: float
+    source: str
 
-    Line 1 is a header; then one line a run: name, stop time, event time.
+
+def read_run_table(path):
+    """{run: Run(stop_s, event_s, source)} from the table a deck writes before each transient.
+
+    Line 1 is a header; then one line a run: name, stop time, event time, and
+    optionally the run whose file holds this one as its first part (a run
+    that another run repeats up to its stop time is not run twice).
     A later line for the same run replaces an earlier one.
     """
     if not os.path.isfile(path):
@@ -116,15 +127,32 @@ def read_run_table(path):
         raise MeasurementError(f"{path}: no header line 'run stop_s event_s'")
     runs = {}
     for lineno, words in enumerate(lines[1:], start=2):
-        if len(words) != 3:
-            raise MeasurementError(f"{path}:{lineno}: {len(words)} words, need run, stop and event")
+        if len(words) not in (3, 4):
+            raise MeasurementError(f"{path}:{lineno}: {len(words)} words, need run, stop and event "
+                                   f"(and the run that holds it)")
         stop, event = spice_number(words[1]), spice_number(words[2])
         if not 0 <= event < stop:
             raise MeasurementError(f"{path}:{lineno}: event {event:g} s is not inside the run (stop {stop:g} s)")
-        runs[words[0]] = (stop, event)
+        runs[words[0]] = Run(stop, event, words[3] if len(words) == 4 else words[0])
     if not runs:
         raise MeasurementError(f"{path}: no runs")
+    for name, run in runs.items():
+        if run.source != name:
+            holder = runs.get(run.source)
+            if holder is None or holder.source != run.source:
+                raise MeasurementError(f"{path}: {name} is held by {run.source}, which is not a run of its own")
+            if holder.stop < run.stop:
+                raise MeasurementError(f"{path}: {name} stops at {run.stop:g} s, after {run.source} "
+                                       f"that holds it ({holder.stop:g} s)")
     return runs
+
+
+def first_part(wave, t_stop):
+    """The rows of wave up to the first at or after t_stop, as a run of its own that stops there."""
+    end = int(np.searchsorted(wave.time, float(t_stop) * (1.0 - 1e-9))) + 1
+    if end < 2:
+        raise MeasurementError(f"{wave.path or 'run'}: fewer than 2 rows up to {t_stop:g} s")
+    return Wave(wave.names, wave.data[:end], wave.path)
 
 
 def require_complete(wave, t_stop, rel=1e-6):

@@ -80,12 +80,12 @@ The plan was reviewed twice before design work and once after the first whole ci
    * - 14
      - Bias start-up is slower than the whole start-up budget (tails 6.5 ns after the ramp).
      - serious
-     - Each tail line is driven by a loop with a pull-up from VDD, and IREF is sunk at the loop's comparison node. With the present core, buffer and varactor loads TAIL_A, BUFB and the bases settle within 3.0 ns of the ramp at every corner, while TAIL_BC, HOLD, VT_TP and VT_PP still miss the 3 ns and 2 ns limits at one corner or more (Design failures, TAIL_BC loop and tuning-level drivers).
+     - Each tail line is driven by a loop with a pull-up from VDD, and IREF is sunk at the loop's comparison node. With the present core, buffer and varactor loads TAIL_A and both base lines settle within 2.2 ns of the ramp at every corner, while TAIL_BC, BUFB, HOLD, VT_TP and VT_PP after the ramp and TAIL_BC, both base lines, HOLD, VT_TP and VT_PP after a MODE edge still miss the 3 ns and 2 ns limits at one corner or more (Design failures, TAIL_BC loop and tuning-level drivers; bias_settling in signoff/pending).
      - benches/bias.sp (settling times at each corner), startup_ramp
    * - 15
      - The MODE step runs measured a second ramp, because the step came at 6 ns.
      - serious
-     - The step comes 12 ns after the ramp, once the first mode has settled.
+     - The step comes 16 ns after the ramp, once the first mode's settled window has closed, so the step run also serves as the ramp run of its first mode at VTUNE 0.25 V.
      - startup_step
    * - 16
      - Triple-push balanced slowly, so rejection read 9 to 10 dBc in the window.
@@ -110,12 +110,12 @@ The plan was reviewed twice before design work and once after the first whole ci
    * - 20
      - Reverse-biased off cores bring back the Vce failure when their emitters are discharged.
      - serious
-     - The bases of cores B and C go to VSS and their emitters are held near 0.4 V through about 2 kohm from the HOLD level.
+     - The bases of cores B and C go to VSS and their emitters are held near 0.4 V through about 1 kohm from the HOLD level.
      - vce_peak row at fast_hot, off-emitter voltages printed by the vco bench
    * - 21
      - The vco deck would pass its time-out.
      - serious
-     - 8-finger varactor cells, start-up noise sampled every 5 ps, trapezoidal integration at 0.5 ps and 16 ns ramp runs bring a run to about 12 s per simulated ns. The deck is given 60 minutes.
+     - 8-finger varactor cells, start-up noise sampled every 10 ps, trapezoidal integration at 0.5 ps and 16 ns ramp runs bring a run to 12 to 13 s per simulated ns (signoff run, eight decks at a time). The step runs carry the 0.25 V ramp runs, so a corner's vco deck simulates 126 ns and takes 25 to 28 minutes of its 60, and the whole run 141 CPU minutes.
      - CI time
    * - 22
      - The gates cannot settle in 5 ns without loading the tank.

@@ -138,6 +138,22 @@ def test_stop_time_comes_from_the_run_table(tmp_path):
     assert not set(FIGURES) & set(values)
 
 
+def test_ramp_run_held_by_a_longer_run(tmp_path):
+    # the deck writes the tt ramp run at VTUNE 0.25 V as the first part of a step run; here the
+    # holder is the same run continued to 25 ns, and the held run stops at 20 ns
+    bench(tmp_path)
+    (tmp_path / "ramp_m0_v0.25.txt").rename(tmp_path / "hold.txt")
+    table = (tmp_path / clover.RUN_TABLE).read_text().splitlines()
+    table = [line for line in table if not line.startswith("ramp_m0_v0.25 ")]
+    table += ["hold 25n 0", "ramp_m0_v0.25 20n 0 hold"]
+    (tmp_path / clover.RUN_TABLE).write_text("\n".join(table) + "\n")
+    values, failed = post("vco_post.py", tmp_path)
+    assert failed == []
+    assert values["ramp_m0_v0p25_fout_ghz"] == pytest.approx(2 * 4.55, abs=0.01)
+    assert values["range_pp_pct"] == pytest.approx(100 * 0.8 / 9.1, abs=0.01)
+    assert "step_start_ns" in values
+
+
 def test_uneven_triple_push_fails(tmp_path):
     runs = synth.changed(synth.vco_runs(), "ramp_m1_v0", skew_deg=15.0)
     values, failed = post("vco_post.py", bench(tmp_path, runs))

@@ -36,8 +36,27 @@ def test_spice_number_garbled(text):
 def test_run_table(tmp_path):
     path = tmp_path / "runs.txt"
     path.write_text("run stop_s event_s\nramp_m1_v0 1.7E-08 0\nstep_01 25n 1.3E-08\n")
-    assert cm.read_run_table(path) == {"ramp_m1_v0": (pytest.approx(17e-9), 0.0),
-                                       "step_01": (pytest.approx(25e-9), pytest.approx(13e-9))}
+    assert cm.read_run_table(path) == {"ramp_m1_v0": (pytest.approx(17e-9), 0.0, "ramp_m1_v0"),
+                                       "step_01": (pytest.approx(25e-9), pytest.approx(13e-9), "step_01")}
+
+
+def test_run_held_by_another(tmp_path):
+    # a run that another repeats up to its own stop is cut from that run's file
+    t = grid(0.4e-9, seed=2)
+    write(tmp_path / "step_01.txt", ["time", "v(out)"], [t, np.cos(W * t)])
+    (tmp_path / "runs.txt").write_text("run stop_s event_s\nstep_01 0.4n 0.25n\nramp_m0_v0.25 0.25n 0 step_01\n")
+    table = clover.run_table(tmp_path)
+    assert table["ramp_m0_v0.25"] == (pytest.approx(0.25e-9), 0.0, "step_01")
+    held = clover.load(tmp_path, "ramp_m0_v0.25", table)
+    assert held.time[-2] < 0.25e-9 <= held.time[-1] < 0.26e-9
+    assert len(clover.load(tmp_path, "step_01", table).time) == len(t)
+    # the holder cut short before the held run's stop fails both
+    lines = (tmp_path / "step_01.txt").read_text().splitlines(keepends=True)
+    keep = 1 + int(np.sum(t < 0.2e-9))
+    (tmp_path / "step_01.txt").write_text("".join(lines[:keep]))
+    for name in ("ramp_m0_v0.25", "step_01"):
+        with pytest.raises(MeasurementError, match="before its stop time"):
+            clover.load(tmp_path, name, table)
 
 
 @pytest.mark.parametrize("text, words", [
@@ -47,6 +66,10 @@ def test_run_table(tmp_path):
     ("run stop_s event_s\nramp_m1_v0 1.7E-08\n", "2 words"),
     ("run stop_s event_s\nramp_m1_v0 1.7E-0x 0\n", "not a number"),
     ("run stop_s event_s\nstep_01 13n 25n\n", "not inside"),
+    ("run stop_s event_s\nramp_m0_v0.25 16n 0 step_01\n", "not a run of its own"),
+    ("run stop_s event_s\nstep_01 31n 16n\nramp_m0_v0.25 32n 0 step_01\n", "after step_01"),
+    ("run stop_s event_s\nstep_01 31n 16n x\nramp_m0_v0.25 16n 0 step_01\n", "not a run of its own"),
+    ("run stop_s event_s\nramp_m1_v0 1.7E-08 0 a b\n", "5 words"),
 ])
 def test_run_table_garbled(tmp_path, text, words):
     path = tmp_path / "runs.txt"

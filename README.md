@@ -22,24 +22,24 @@ Every figure is from the schematic (transistor level, kit models, estimated wire
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Triple-push output band | | 92.2 to 101.6 GHz | 91.4 to 103.3 GHz | 92.8 to 100.9 GHz | |
-| Push-push output band | | 77.2 to 83.7 GHz | not settled at VTUNE 0.5 V | 78.8 to 85.3 GHz | |
-| Tuning range, triple-push | at least 7% | 9.7% | 12.2% | 8.3% | met |
-| Tuning range, push-push | at least 7% | 8.1% | not measured | 7.9% | pending |
-| Band overlap | at least 1% | -10.1% | not measured | -8.9% | pending |
-| Combined range | at least 13% at tt | 9.7% | | | pending |
-| Lowest and highest output | 75 to 110 GHz | 77.2 / 101.6 GHz | not measured | 78.8 / 100.9 GHz | pending |
-| Output, push-push, lowest in band | at least -20 dBm | -14.9 dBm | not measured | -14.9 dBm | pending |
-| Output, triple-push, lowest in band | at least -20 dBm | -18.3 dBm | -23.8 dBm | -16.1 dBm | pending |
-| Rejection, push-push, ten samples | at least 15 dBc | 24.6 to 25.3 dBc (nine samples) | | | pending |
-| Rejection, triple-push, ten samples | at least 15 dBc | 18.5 to 35.7 dBc (nine samples) | | | pending |
-| Start-up after the supply ramp | at most 10 ns | 5.3 ns | not measured | 4.3 ns | pending |
-| Start-up after a MODE step | at most 10 ns | 4.3 ns | 7.6 ns | 3.2 ns | met |
-| DC power, triple-push | at most 60 mW at tt | 48.4 mW | | | met |
-| Peak collector-emitter voltage | at most 1.6 V at fast_hot | 1.46 V | 1.40 V | 1.52 V | met |
+| Triple-push output band | | 92.3 to 101.8 GHz | 91.4 to 103.3 GHz | 93.0 to 101.0 GHz | |
+| Push-push output band | | 77.4 to 83.5 GHz | 76.3 to 82.2 GHz | 78.7 to 84.9 GHz | |
+| Tuning range, triple-push | at least 7% | 9.8% | 12.2% | 8.3% | met |
+| Tuning range, push-push | at least 7% | 7.6% | 7.5% | 7.6% | met |
+| Band overlap | at least 1% | -10.5% | -11.2% | -9.5% | pending |
+| Combined range | at least 13% at tt | 9.8% | | | pending |
+| Lowest and highest output | 75 to 110 GHz | 77.4 / 101.8 GHz | 76.3 / 103.3 GHz | 78.7 / 101.0 GHz | met |
+| Output, push-push, lowest in band | at least -20 dBm | -14.9 dBm | -15.2 dBm | -15.1 dBm | met |
+| Output, triple-push, lowest in band | at least -20 dBm | -18.4 dBm | -24.3 dBm | -15.9 dBm | pending |
+| Rejection, push-push, ten samples | at least 15 dBc | 24.5 to 25.8 dBc | | | met |
+| Rejection, triple-push, ten samples | at least 15 dBc | 19.2 to 27.2 dBc | | | met |
+| Start-up after the supply ramp | at most 10 ns | 4.8 ns | 6.8 ns | 4.4 ns | met |
+| Start-up after a MODE step | at most 10 ns | 5.0 ns | 5.3 ns | 5.6 ns | met |
+| DC power, triple-push | at most 60 mW at tt | 48.5 mW | | | met |
+| Peak collector-emitter voltage | at most 1.6 V at fast_hot | 1.45 V | 1.40 V | 1.53 V | met |
 | Phase noise, model rows | | | | | not built |
 
-At tt band centre the output is -13.6 dBm in push-push and -16.7 dBm in triple-push, with the triple-push ports 1.3 degrees off their 120-degree spacing. Sample 3 of the rejection bench gives no figure, because its run stops 0.8 ns after the supply ramp with 'timestep too small' in a bias replica HBT (doc/failures.md). At slow_cold the push-push run at VTUNE 0.5 V does not settle inside its window, so the push-push rows there are not measured. The bands do not overlap. The trade-off note (doc/band_ratio.md) shows why no band section closes the ratio within the 60 mW limit. signoff/pending lists every row and part that is not met or not built, with its figure and reason.
+At tt band centre the output is -13.8 dBm in push-push and -16.8 dBm in triple-push, with the triple-push ports 2.0 degrees off their 120-degree spacing. Over the ten mismatch samples the triple-push ports sit 1.2 to 5.0 degrees off, with a port amplitude spread of 3.1% to 8.4%. The bands do not overlap. The trade-off note (doc/band_ratio.md) shows why no band section closes the ratio within the 60 mW limit. Triple-push output at slow_cold and VTUNE 0 falls to -24.3 dBm, where the core margin is 1.6. signoff/pending lists every row and part that is not met or not built, with its figure and reason.
 
 ## Pins
 
@@ -69,7 +69,7 @@ At tt band centre the output is -13.6 dBm in push-push and -16.7 dBm in triple-p
 
 | Bench | Run by | What it shows |
 |---|---|---|
-| vco | `signoff run`, `make vco` (tt) | both modes from a supply ramp at VTUNE 0, 0.25 and 0.5 V, both MODE steps, every vco row |
+| vco | `signoff run`, `make vco` (tt) | both modes from a supply ramp at VTUNE 0, 0.25 and 0.5 V, both MODE steps (each step run carries the 0.25 V ramp run of its first mode), every vco row |
 | rejection | `signoff run` | both modes at VTUNE 0.25 V over ten mismatch samples |
 | port | `make port` (three corners) | capacitance and conductance per port and per part in each mode's port pattern |
 | bias | `make bias CORNER=tt` (or slow_cold, fast_hot) | settling of every bias output after the ramp and MODE edges, tail currents, open MODE pin, missing IREF |
@@ -88,4 +88,4 @@ Set-up and the tests, as CI runs them:
 bash .ci/run
 ```
 
-The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy, scipy, pytest and matplotlib, and the `signoff` tool. `signoff run signoff/clover_vco.toml` runs every bench at the tt, slow_cold and fast_hot corners and the mismatch samples, and holds each figure to the specification. It takes about 155 CPU minutes (32 minutes on 8 cores). Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints.
+The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy, scipy, pytest and matplotlib, and the `signoff` tool. `signoff run signoff/clover_vco.toml` runs every bench at the tt, slow_cold and fast_hot corners and the mismatch samples, and holds each figure to the specification. It takes about 141 CPU minutes (28 minutes on 8 cores). Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints.

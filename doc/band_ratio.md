@@ -16,12 +16,12 @@ Port bench, tt, per port (capacitance in fF, conductance in mS, tuning sections 
 
 | Part | Triple-push, VTUNE 0 (32 GHz) | Push-push, VTUNE 0.5 V (40 GHz) |
 |---|---|---|
-| Whole tri_core | 554 | 293 |
-| Cores | 125, -62 mS | 118, -62 mS (core A 87, cores B and C off 31) |
+| Whole tri_core | 554 | 292 |
+| Cores | 125, -61 mS | 117, -62 mS (core A 87, cores B and C off 30) |
 | Varactor bank through its blocks | 429, 23.9 mS | 175, 10.1 mS |
 | Band section alone | 124 (Q 3.7) | 41 (Q 6.1) |
 
-The cores put about 120 fF on every port in both modes. In triple-push that is two on-state halves. In push-push core A alone adds 87 fF at 40 GHz, because the apparent capacitance of an on-state pair rises with frequency, and the off halves of core C add another 31 fF. A fixed capacitance that is the same in both modes pulls the ratio towards 1, and here it is a quarter of the triple-push total.
+The cores put about 120 fF on every port in both modes. In triple-push that is two on-state halves. In push-push core A alone adds 87 fF at 40 GHz, because the apparent capacitance of an on-state pair rises with frequency, and the off halves of core C add another 30 fF. A fixed capacitance that is the same in both modes pulls the ratio towards 1, and here it is a quarter of the triple-push total.
 
 ## Length and size of the band section
 
@@ -29,23 +29,23 @@ The model keeps the cores, the tuning sections, the wiring and the clover Q of 1
 
 | Band L (um) | Fingers | C ratio, tt | Overlap tt / slow_cold / fast_hot (%) | Tank Q, tp, tt | Margin tt / slow_cold | Tail for 2x (mA) | Triple-push power (mW) | Leeson tp / pp (dBc/Hz) |
 |---|---|---|---|---|---|---|---|---|
-| 0.25 | 32 | 1.86 | -9.9 / -10.0 / -9.2 | 3.3 | 1.87 / 1.62 | 6.7 | 56 | -104 / -105 |
-| 0.25 | 64 | 1.97 | -7.0 / -7.2 / -6.3 | 3.1 | 1.58 / 1.38 | 7.8 | 64 | -104 / -105 |
-| 0.25 | 128 | 2.11 | -3.4 / -3.6 / -2.6 | 2.8 | 1.22 / 1.06 | 10.1 | 81 | -106 / -106 |
-| 0.30 | 32 | 1.92 | -8.1 / -8.3 / -7.4 | 3.1 | 1.69 / 1.47 | 7.3 | 61 | -103 / -105 |
-| 0.30 | 64 | 2.07 | -4.2 / -4.5 / -3.4 | 2.7 | 1.34 / 1.18 | 9.2 | 74 | -104 / -105 |
-| 0.30 | 128 | 2.27 | +0.5 / +0.3 / +1.4 | 2.3 | 0.96 / 0.84 | 12.8 | 100 | -106 / -106 |
-| 0.35 | 64 | 2.14 | -2.5 / -2.6 / -1.6 | 2.4 | 1.15 / 1.01 | 10.7 | 85 | -104 / -105 |
-| 0.35 | 128 | 2.39 | +3.0 / +2.9 / +3.8 | 1.9 | 0.77 / 0.69 | 15.7 | 121 | -105 / -106 |
-| 0.45 | 64 | 2.19 | -1.3 / -1.1 / -0.6 | 1.9 | 0.92 / 0.81 | 13.4 | 104 | -103 / -105 |
-| 0.45 | 128 | 2.47 | +4.5 / +4.9 / +5.2 | 1.4 | 0.58 / 0.51 | 21.2 | 161 | -104 / -106 |
+| 0.25 | 32 | 1.87 | -9.8 / -10.0 / -9.1 | 3.3 | 1.85 / 1.59 | 6.8 | 57 | -104 / -105 |
+| 0.25 | 64 | 1.97 | -6.9 / -7.2 / -6.1 | 3.1 | 1.56 / 1.35 | 8.0 | 65 | -104 / -105 |
+| 0.25 | 128 | 2.11 | -3.3 / -3.6 / -2.5 | 2.8 | 1.20 / 1.05 | 10.3 | 82 | -106 / -106 |
+| 0.30 | 32 | 1.93 | -8.1 / -8.3 / -7.2 | 3.1 | 1.67 / 1.45 | 7.5 | 62 | -103 / -104 |
+| 0.30 | 64 | 2.07 | -4.2 / -4.4 / -3.3 | 2.7 | 1.33 / 1.16 | 9.3 | 75 | -104 / -105 |
+| 0.30 | 128 | 2.28 | +0.6 / +0.3 / +1.5 | 2.3 | 0.95 / 0.83 | 13.0 | 102 | -106 / -106 |
+| 0.35 | 64 | 2.15 | -2.4 / -2.5 / -1.4 | 2.4 | 1.14 / 1.00 | 10.8 | 86 | -104 / -105 |
+| 0.35 | 128 | 2.39 | +3.0 / +2.9 / +3.9 | 1.9 | 0.77 / 0.67 | 16.0 | 123 | -105 / -106 |
+| 0.45 | 64 | 2.19 | -1.3 / -1.1 / -0.4 | 1.9 | 0.91 / 0.79 | 13.6 | 106 | -103 / -105 |
+| 0.45 | 128 | 2.47 | +4.6 / +4.9 / +5.3 | 1.4 | 0.57 / 0.50 | 21.6 | 164 | -104 / -106 |
 
 The full set, including 0.35 um and 0.45 um at 32 fingers, is in tables/tradeoff.csv. The Leeson figure is an estimate with an assumed core noise factor of 4 and a port amplitude of 0.3 V. It is given at the output harmonic and 10 MHz offset, and the model bench will replace it with one from .noise.
 
 ## What the table shows
 
-- The ratio of 2.30 lies between L = 0.30 um and 0.35 um with 128 band fingers (2.27 and 2.39 at tt). The tank Q is then 2.3 to 1.9, and the cores would need 12.8 to 15.7 mA per HBT and 100 to 121 mW in triple-push, against the specification's 60 mW.
-- Within 60 mW the best point is the present one (0.25 um, 32 fingers), with an overlap of -9.9% at tt. The next step (0.30 um, 32 fingers) gains 1.7% of overlap for 5 mW and lands at 61 mW.
+- The ratio of 2.30 lies between L = 0.30 um and 0.35 um with 128 band fingers (2.28 and 2.39 at tt). The tank Q is then 2.3 to 1.9, and the cores would need 13.0 to 16.0 mA per HBT and 102 to 123 mW in triple-push, against the specification's 60 mW.
+- Within 60 mW the best point is the present one (0.25 um, 32 fingers), with an overlap of -9.8% at tt (the signoff run's transient bands give -10.5%). The next step (0.30 um, 32 fingers) gains 1.7% of overlap for 5 mW and lands at 62 mW.
 - The linear current scaling is optimistic, because a larger core adds its own capacitance in both modes, about 2 fF per mS of negative conductance. The cost of every row above 60 mW is therefore higher still.
 - The phase-noise estimate stays near -103 to -106 dBc/Hz over the whole table. It does not decide the choice.
 

@@ -28,7 +28,7 @@ The first cut's tails took 6.5 ns to settle, because the 100 uA reference alone 
 
 ## Tail current depends on the emitter level
 
-At L = 0.3 um the tail current falls 12% between a 0.30 V and a 0.18 V drain, so a reference at a fixed drain level would run 12% low at slow_cold. The reference finger's drain is held one Vbe below the base level by a small HBT, with 0.73 kohm to take off the difference in current density. It tracks the core emitters within 5 mV at the three corners.
+At L = 0.3 um the tail current falls 12% between a 0.30 V and a 0.18 V drain, so a reference at a fixed drain level would run 12% low at slow_cold. The reference finger's drain is held one Vbe below the base level, with 0.73 kohm to take off the difference in current density. It tracks the core emitters within 5 mV at the three corners. The level first came from a small HBT in the finger's drain, and now from an NMOS cascode whose gate sits one Vgs above that level (Timestep too small in a bias replica).
 
 ## Core B and C tails off by up to 12% at slow_cold
 
@@ -101,13 +101,20 @@ With the second-harmonic trap and the split HBTs in place, two of ten push-push 
 
 ## Push-push run at slow_cold not settled with 600 fF coupling
 
-The base coupling went from 340 fF to 600 fF, which lifted the triple-push output at tt by 0.7 to 1.5 dB. At slow_cold the push-push run at VTUNE 0.5 V then failed the settled check (2.1% of second-harmonic drift against 1%), because the core A base and emitter were still falling by 20 to 30 mV between 6 and 16 ns. The same run with 340 fF settles (scratch run). With the HOLD resistors back at 2 kohm or the previous bias block it still drifts. No fix is in place, and the push-push rows at slow_cold are pending.
+The base coupling went from 340 fF to 600 fF, which lifted the triple-push output at tt by 0.7 to 1.5 dB. At slow_cold the push-push run at VTUNE 0.5 V then failed the settled check (2.1% of second-harmonic drift against 1%), because the core A base and emitter were still falling by 20 to 30 mV between 6 and 16 ns. The same run with 340 fF settles (scratch run). With the HOLD resistors back at 2 kohm or the previous bias block it still drifts.
+
+The drift is the base current, which grows as the HBTs warm up and drops across the base feed. With 1.5 kohm feeds the run settles (scratch runs at slow_cold: 26.6 dBc, -12.9 dBm), but alone they raised the bases by 20 mV and cost 0.7 dB of triple-push output at tt. The mirror rail resistor now drops 20 mV more, which puts the bases back and keeps the output (-16.8 against -16.7 dBm at tt band centre, scratch runs). 40 mV lower gave 0.3 dB more output but 4.6 dB less nominal rejection, because the tails lose headroom and the three cores' currents follow their emitter levels. The lower feeds draw twice the charging current when BIAS_BC switches on, which sags the mirror rail, so BIAS_A takes up to 2.3 ns and BIAS_BC up to 3.0 ns to settle after a rising MODE edge (bias bench). The whole circuit still starts within 5.6 ns of either MODE step at every corner (signoff run).
 
 ## Timestep too small in a bias replica
 
-Under trapezoidal steps some runs stop with 'timestep too small' in a replica HBT of the bias block (XQRA or XQSB), 0.7 to 0.8 ns after the supply ramp or just after a MODE edge. The replicas have their bases on VDD, and while the loops slew they saturate: XQRA at 0.5 V of forward base-collector bias and XQSB with 30 mV across it. Which run stops depends on the mismatch draw and on every small change of the netlist. In scratch runs of the triple-push ramp at tt, one draw in 16 stopped.
+Under trapezoidal steps some runs stop with 'timestep too small' in a replica HBT of the bias block (XQRA or XQSB), 0.7 to 0.8 ns after the supply ramp or just after a MODE edge. The replicas have their bases on VDD, and their collectors sat one PMOS Vgs below the supply, so they ran with 0.5 to 0.65 V of forward base-collector bias at DC and more while the loops slewed. Which run stops depends on the mismatch draw and on every small change of the netlist. In scratch runs of the triple-push ramp at tt, one draw in 16 stopped.
 
-- 3 fF wire loads on the replica nets and 500 ohm collector resistors did not remove it (3 of 24 draws stopped with the resistors).
+- 3 fF wire loads on the replica nets and 500 ohm collector resistors did not remove it (3 of 24 draws stopped with the resistors). A 2 kohm base resistor on each replica moved the stop to another draw (1 of 24 stopped, scratch runs with xmu=0.49).
 - xmu=0.49 completed those draws but stopped others, and it read the triple-push output 0.3 dB low. xmu=0.4 read it 2.4 dB low. Gear at a 0.5 ps limit reads it 1.1 dB low.
 
-The benches keep plain trapezoidal steps. A replica that stays out of saturation is the fix, and it is listed in signoff/pending.
+The benches keep plain trapezoidal steps, and the fix is in the circuit. The replicas are gone. Each finger drain is held by an NMOS cascode (XNQA, XNQS, XNQB) on one shared gate level, made by an HBT at the finger current with its base and collector on VDD, the same 0.73 kohm and one NMOS Vgs at the cascode current density. The drains sit within 15 mV of their old DC levels and the tail gate lines within 0.13% at the three corners of the bias bench. Without the saturating XQSB, which had been limiting how far EB fell, TAIL_BC overshot and settled 0.5 ns later after a rising MODE edge at fast_hot, so a second HBT of the same kind with 4.6 kohm now clamps EB while the loop slews. Every HBT in the block has zero base-collector bias, and none of seeds 1 to 48 of the triple-push ramp at tt stops (3 ns scratch runs, with and without xmu=0.49).
+
+## CI over its CPU budget
+
+With each core side split into four HBTs, CI took 178 CPU minutes against 160. Each noise value, drawn every 5 ps, was a breakpoint, and together they cost 18% of the run time (a 6 ns scratch run at tt took 73 s, 60 s at 10 ps and 52 s without noise). The noise now draws every 10 ps with the same density, which leaves it white to 50 GHz, and the tt output and start-up move by less than 0.04 dB and 0.03 ns. The vco bench also ran its VTUNE 0.25 V ramp runs twice, once alone and once as the first 12 ns of a step run. The step now comes at 16 ns and the step run holds the ramp run, so each corner simulates 126 ns instead of 150.
+
