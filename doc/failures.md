@@ -118,3 +118,21 @@ The benches keep plain trapezoidal steps, and the fix is in the circuit. The rep
 
 With each core side split into four HBTs, CI took 178 CPU minutes against 160. Each noise value, drawn every 5 ps, was a breakpoint, and together they cost 18% of the run time (a 6 ns scratch run at tt took 73 s, 60 s at 10 ps and 52 s without noise). The noise now draws every 10 ps with the same density, which leaves it white to 50 GHz, and the tt output and start-up move by less than 0.04 dB and 0.03 ns. The vco bench also ran its VTUNE 0.25 V ramp runs twice, once alone and once as the first 12 ns of a step run. The step now comes at 16 ns and the step run holds the ramp run, so each corner simulates 126 ns instead of 150.
 
+## Core margin short of 2 at slow_cold
+
+The cores are sized for a negative conductance of twice the port loss at slow_cold in triple-push at VTUNE 0.5 V. The port bench gives 1.94 there (52.9 mS against 18.9 mS of bank loss and 8.4 mS of clover loss at Q 12), 1.59 at VTUNE 0 and 1.85 to 2.28 at tt, against the 3 sought at tt. Three attempts are recorded:
+
+- 5.4 mA per side at Nx = 4 (Triple-push too weak at 1.8 mA per HBT) gave 1.9.
+- 600 fF of base coupling gave 1.98, and the 1.5 kohm base feeds with the lower base level 1.94.
+- 38 tail fingers in place of 36 (5.7 mA, scratch runs) raised the conductance at slow_cold by only 1.2% (1.97), cost 0.4 dB of triple-push output at tt band centre and 2.2 mW, and moved the slow_cold output at VTUNE 0 from -24.3 to -23.5 dBm.
+
+Above about 5 mA the pair's negative conductance is set by the coupling divider and the base input, not by the current, so more current does not close the margin. The tt target of 3 would need 60% more conductance at VTUNE 0. Scaled linearly with current, as the trade-off note does, that is 8.8 mA per side and well over the 60 mW limit, and the runs above show that current alone does not buy it.
+
+## Base-collector peaks over 0.5 V
+
+The cores are meant to keep the peak Vbc under 0.5 V. Over whole runs it reaches 0.70 V at tt (signoff run), most of it at the end of the supply ramp and in the start-up overshoot. In the settled windows at tt it peaks at 0.38 to 0.43 V in triple-push and 0.53 to 0.65 V in push-push, where core A alone swings 0.38 V per port at VTUNE 0.5 V. The base sits 70 mV below VDD and swings against its collector, so the peak is about the port amplitude times one plus the coupling ratio, less those 70 mV.
+
+- 430 fF of base coupling in place of 600 fF (scratch runs at tt) left the push-push port amplitude and the peak where they were (0.39 V and 0.65 V at VTUNE 0.5 V) and cost 0.6 dB of triple-push output at band centre.
+
+Lowering the peak in push-push needs a lower base level or a smaller swing. The first costs triple-push rejection (Push-push run at slow_cold not settled with 600 fF coupling), the second the output target. This is the first recorded attempt.
+
