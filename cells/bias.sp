@@ -39,18 +39,25 @@ XRBUF TAIL_A BUFB VSS rppd w=0.5u l=1.67u
 * TAIL_BC LOOP
 * Same loop with its reference taken from TAIL_A: XMSB is a unit finger on TAIL_A with the same
 * drain level, so XMRB, and with it every core B and C tail, copies the core A tail current.
+* After the supply ramp XMSB conducts only once TAIL_A is most of the way up, so XPOC lends
+* TAIL_BC a share of the TAIL_A drive from the start. At DC it carries about a quarter of the
+* XPOA current (7 to 14 uA), which XPOB gives up, and XPMB is sized with that in.
+* XNXB empties TAIL_BC within about 0.5 ns of a falling MODE edge. A slower pull-down left the
+* tails on after the bases had dropped, so they pulled the B and C emitters to about 30 mV and
+* HOLD sagged for 3.5 ns at slow_cold while it recharged them.
 XMSB XS TAIL_A NS VSS sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XNSS NS MODEI VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; off in push-push, wide for a 1 mV drop
 XNQS EB VC XS VSS sg13_lv_nmos w=16u l=0.3u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 XMRB XB TAIL_BC VSS VSS sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XNQB YB VC XB VSS sg13_lv_nmos w=16u l=0.3u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 XPDB YB YB VDDM VDDM sg13_lv_pmos w=30u l=0.3u ng=15 as=6p ad=6p ps=38u pd=38u
-XPMB EB YB VDDM VDDM sg13_lv_pmos w=28.4u l=0.3u ng=14 as=6p ad=5.4p ps=38.38u pd=33.72u
+XPMB EB YB VDDM VDDM sg13_lv_pmos w=29.2u l=0.3u ng=14 as=6.17p ad=5.56p ps=39.4u pd=34.6u
 XPEB EB EB VDD VDD sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPOB TAIL_BC EB VDD VDD sg13_lv_pmos w=8u l=0.2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 XNPB TAIL_BC TAIL_BC VSS VSS sg13_lv_nmos w=1.2u l=0.3u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XPOC TAIL_BC IREF DF VDD sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; a quarter of XPOA
 XPXB EB MODEI VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNXB TAIL_BC MODEB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNXB TAIL_BC MODEB VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u ; cuts the tails before the bases fall
 
 * EB CLAMP
 * XQEB and XREB catch EB while the loop slews up, which bounds the XPOB drive and with it the
@@ -61,8 +68,8 @@ XQEB VDD VDD QE VSS npn13G2 Nx=1
 XREB QE EB VSS rppd w=1u l=17.5u
 
 * CASCODE LEVEL
-* XQLV runs at the finger current, and XRLV takes off the 55 mV that an HBT at 150 uA sits above
-* a core HBT at 1.35 mA, so XL tracks the core emitters at every corner (0.15 to 0.40 V).
+* XQLV runs at about 30 uA, and XRLV (about 155 mV) puts XL about 75 mV above the DC core
+* emitters at tt, so XL tracks them at every corner (0.15 to 0.40 V).
 * XNLV stacks one Vgs on XL at the cascode current density, so the cascodes put XA, XS and XB at XL.
 * Every HBT in the block has its collector on VDD with its base, so none can saturate. Replicas
 * with their collectors on the mirror diodes ran up to 0.65 V of forward base-collector bias while
@@ -73,15 +80,16 @@ XREB QE EB VSS rppd w=1u l=17.5u
 * emitters, tried with a rebalanced TAIL_BC loop, raised the triple-push supply current by 4 mA
 * and put the ports 11 degrees off 120.
 XQLV VDD VDD QL VSS npn13G2 Nx=1
-XRLV QL XL VSS rppd w=1u l=2.55u
-XMLV XL TAIL_A VSS VSS sg13_lv_nmos w=6u l=0.3u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; XQLV and XNLV currents
-XNLV VC VC XL VSS sg13_lv_nmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; a quarter of a cascode
-XRLC VDD VC VSS rppd w=0.5u l=19u ; about 40 uA
+XRLV QL XL VSS rppd w=0.5u l=10.5u
+XMLV XL TAIL_A VSS VSS sg13_lv_nmos w=1.88u l=0.3u ng=1 as=0.64p ad=0.64p ps=4.44u pd=4.44u ; XQLV and XNLV currents
+XNLV VC VC XL VSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one cascode finger
+XRLC VDD VC VSS rppd w=0.5u l=38u ; about 21 uA
 
 * TAIL_BC FOLLOWER
-* XNFO follows TAIL_A one replica Vgs down, so it lifts TAIL_BC most of the way within a few
-* hundred ps of a MODE edge, and the loop trims the rest. At a quarter of the replica density
-* it carries only a few uA once TAIL_BC reaches TAIL_A. Its drain switch keeps the gate bias
+* XNFO follows TAIL_A one replica Vgs down, so it lifts TAIL_BC to about 0.4 V within 0.5 ns of
+* a MODE edge, and the loop trims the rest. At a quarter of the XNFR width it carries a quarter
+* of the XPFR current (about 5 uA at tt) once TAIL_BC reaches TAIL_A. At slow_cold VQ sits at
+* VDDM and the follower carries almost nothing at DC. Its drain switch keeps the gate bias
 * settled during push-push.
 XPFR VQ YA VDDM VDDM sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XNFR VQ VQ TAIL_A VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=5.44p ad=3.04p ps=34.72u pd=17.52u
@@ -92,32 +100,50 @@ XPFS DF MODEB VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u 
 * XPRF copies XPEA, which conducts as soon as IREF is sunk, so NOREF falls with the supply ramp
 * and the clamps never hold back a starting loop. Without IREF only pin leakage (about 1 uA)
 * reaches XPEA, DET stays low and the clamps hold both tail lines at VSS.
-XPRF DET IREF VDD VDD sg13_lv_pmos w=4u l=0.2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XRRF DET VSS VSS rhigh w=0.5u l=26u
+XPRF DET IREF VDD VDD sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRRF DET VSS VSS rhigh w=0.5u l=52u
 XNRF NOREF DET VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPNR NOREF DET VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XNCA TAIL_A NOREF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNCB TAIL_BC NOREF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * BASE BIAS
-* BIAS_BC charges four bases, each 1.5 kohm into about 0.7 pF, through wide switches. Their charging
-* current also sags the mirror rail, and with it BIAS_A, for 2 to 3 ns after a rising MODE edge.
+* BIAS_BC charges four bases, each 1.5 kohm into about 0.7 pF, through wide switches. Through XRM
+* alone that current sagged the mirror rail, and BIAS_A with it, for 2 to 3 ns after a rising
+* MODE edge. XPKB supplies it from VDD instead for about 2 ns after the edge, while MBD, a delayed
+* copy of MODEB, is still high. With XPBB on as well the rail then sits up to about 40 mV high,
+* and both lines return to the XRM level when the kick ends.
 XRBA VDDM BIAS_A VSS rppd w=4u l=1.27u
 XCBA BIAS_A VSS cap_cmim w=18u l=18u
 XPBB BIAS_BC MODEB VDDM VDDM sg13_lv_pmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
 XNBB BIAS_BC MODEB VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
+* BIAS_BC KICK
+* MKB has its own inverter, because the delay line on MODEB slowed the clamps while an open
+* MODE pin floated up during the supply ramp.
+XNKI MKB MODEI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPKI MKB MODEI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRKD MKB MBD VSS rppd w=0.5u l=40u
+XCKD MBD VSS cap_cmim w=8u l=8u
+XPK1 KB MODEI VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPK2 KB MBD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNK1 KB MODEI NK VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNK2 NK MBD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPKB BIAS_BC KB VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+
 * HOLD
 * XNH1 carries a fixed 25 uA, so HOLD follows VGH one XNH1 Vgs down. VGH is the XNH2 Vgs at
-* about 47 uA over 0.31 V in XRH. The doubled reference current charges VGH twice as fast after
-* the ramp. The pass device XPH2 sources up to about 0.7 mA into the emitters.
+* about 32 uA over 0.31 V in XRH. The pass device XPH2 sources up to about 1 mA into the
+* emitters.
+* HOLD settles after the ramp only once XMRA is within a few percent of its final current,
+* because VGH is that current times XRH, so it lands near 3 ns at every corner.
 XPH1 XH YA VDDM VDDM sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XNH1 XH VGH HOLD VSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPH2 HOLD XH VDD VDD sg13_lv_pmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
-XNHS HOLD TAIL_A VSS VSS sg13_lv_nmos w=1.2u l=0.3u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XPH3 VGH YA VDDM VDDM sg13_lv_pmos w=8u l=0.3u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-XNH2 VGH VGH HR VSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRH HR VSS VSS rppd w=0.5u l=12.8u
+XNHS HOLD TAIL_A VSS VSS sg13_lv_nmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=2.08u pd=2.08u ; minimum load, core A emitters draw the rest
+XPH3 VGH YA VDDM VDDM sg13_lv_pmos w=5.4u l=0.3u ng=3 as=1.13p ad=1.13p ps=6.96u pd=6.96u
+XNH2 VGH VGH HR VSS sg13_lv_nmos w=1.35u l=0.3u ng=1 as=0.46p ad=0.46p ps=3.38u pd=3.38u
+XRH HR VSS VSS rppd w=0.5u l=18.6u
 
 * VBAND
 * The three ports' section feeds load VBAND with about 67 ohm into 9 pF, so each side is about
@@ -129,90 +155,102 @@ XPV VBAND VG VDD VDD sg13_lv_pmos w=240u l=0.13u ng=48 as=47.1p ad=45.6p ps=268.
 
 * VT_TP LEVEL
 * Reference: 25 uA through XROT into a diode replica of the tuning device (same L, n-well on
-* VDD, 2 uA a cell). VRT is the replica |Vgs| plus offset_tp; the 55 mV that the replica runs
-* above the cell threshold is taken off the resistor.
+* VDD, 2 uA a cell). VRT is the replica |Vgs| plus offset_tp. The 62 mV taken off the resistor
+* cover the 55 mV that the replica runs above the cell threshold and the loop offset, so the
+* level less the cell threshold is offset_tp within 20 mV at every corner.
 XPOT VRT YA VDDM VDDM sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XROT VRT STT VSS rppd w=0.5u l={((offset_tp-0.055)*4e4-140)*0.506u/260}
+XROT VRT STT VSS rppd w=0.5u l={((offset_tp-0.062)*4e4-140)*0.506u/260}
 XPRT VSS VSS STT VDD sg13_lv_pmos w=48u l=0.25u ng=48 as=9.42p ad=9.12p ps=68.84u pd=66.24u
 
-* sense switch: the amplifier watches VRT itself while VT_TP is clamped, so it starts balanced
-XNST ST MODEI VT_TP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPST ST MODEB VT_TP VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNRT ST MODEB VRT VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small, little charge into VRT
-XPQT ST MODEI VRT VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
 * amplifier
-* XNLT and XNMT keep DT conducting when the sense side is off, so the mirror does not lag
-XNAT ET VRT TT VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XNBT DT ST TT VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The pair senses VT_TP in both modes. While XNXT clamps VT_TP the pair is steered to XNAT and
+* ET rests near VSS, so XPUT is at full drive as soon as XPWT closes. There is no sense switch
+* onto VRT, because its charge pulls VRT down by 0.15 V at every rising MODE edge.
+XNAT ET VRT TT VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; wide and short, so the tail keeps its headroom at slow_cold
+XNBT DT VT_TP TT VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XPCT DT DT VDD VDD sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XPDT ET DT VDD VDD sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 XNTT TT TAIL_A VSS VSS sg13_lv_nmos w=4u l=0.6u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u
-XNLT DT TAIL_A VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNLT DT TAIL_A VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; keeps the mirror conducting while VT_TP is clamped
 XNMT ET TAIL_A VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
+* adaptive tail
+* XPUS copies 1/40 of the XPUT current into the tail, so after a step the pair has the current
+* to pull the large XPUT gate back up once VT_TP reaches VRT. At rest it adds under 1 uA.
+XPUS AD ET UT VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XNAD AD AD VSS VSS sg13_lv_nmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XNAM TT AD VSS VSS sg13_lv_nmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
 * overshoot sink
-* XPGT copies 0.9 of the sense current against half the tail current, so XNDT turns on only
-* once VT_TP is above VRT
-XPGT GT DT VDD VDD sg13_lv_pmos w=10.8u l=0.3u ng=2 as=3.67p ad=2.05p ps=22.96u pd=11.56u
+* XPGT copies 0.85 of the sense current against half the tail current, fixed and adaptive
+* parts, so XNDT turns on only once VT_TP is above VRT. At 0.9 XNDT stays about 40 uA on at
+* fast_hot, and a lower ratio leaves VT_TP longer above the level after a step, because only
+* XRST then pulls it down.
+XPGT GT DT VDD VDD sg13_lv_pmos w=10.2u l=0.3u ng=2 as=3.468p ad=1.938p ps=21.76u pd=10.96u
 XNKT GT TAIL_A VSS VSS sg13_lv_nmos w=2u l=0.6u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u
+XNKA GT AD VSS VSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNJT GT TAIL_A VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XNGT GT GT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XNDT VT_TP GT VSS VSS sg13_lv_nmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
 
 * output
-* The three 200 ohm feeds draw up to about 10 mA at a push-push to triple-push edge. XCKT kicks
-* ET down on that edge, because the 90 uA amplifier alone slews the large XPUT gate too slowly.
-XPWT UT MODEB VDD VDD sg13_lv_pmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
-XPUT VT_TP ET UT VDD sg13_lv_pmos w=60u l=0.13u ng=15 as=12p ad=12p ps=70u pd=70u
-XCKT MODEB ET cap_cmim w=7u l=7u
+* The three 200 ohm feeds draw up to about 10 mA at a push-push to triple-push edge.
+XPWT UT MODEB VDD VDD sg13_lv_pmos w=200u l=0.13u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u ; under 0.1 V at 7 mA
+XPUT VT_TP ET UT VDD sg13_lv_pmos w=120u l=0.13u ng=30 as=24p ad=22.8p ps=140u pd=131.4u ; about 6 mA at slow_cold with ET near VSS
+XCET ET VSS cap_cmim w=7u l=7u ; holds ET low while the supply ramps, so XPUT charges the feeds before VRT is up
 XRST VT_TP VSS VSS rhigh w=0.5u l=26.9u
 XNXT VT_TP MODEB VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u ; empties the three feeds
 
 * VT_PP LEVEL
-* Same reference and amplifier as VT_TP. VT_PP falls from VDD at a triple-push to push-push
-* edge, so here the sink is the strong side.
+* Same reference as VT_TP, here with 57 mV off the resistor. VT_PP falls from VDD at a
+* triple-push to push-push edge, so the sink has to be strong and let go at the level.
 XPOP VRP YA VDDM VDDM sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XROP VRP STP VSS rppd w=0.5u l={((offset_pp-0.055)*4e4-140)*0.506u/260}
+XROP VRP STP VSS rppd w=0.5u l={((offset_pp-0.057)*4e4-140)*0.506u/260}
 XPRP VSS VSS STP VDD sg13_lv_pmos w=48u l=0.25u ng=48 as=9.42p ad=9.12p ps=68.84u pd=66.24u
 
-* sense switch
-XNSP SP MODEB VT_PP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPSP SP MODEI VT_PP VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNRP SP MODEI VRP VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XPQP SP MODEB VRP VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
 * amplifier
-* input pair at minimum size, so the tail-node jump at a step couples little into VRP;
-* three quarters of the tail current is switched off in triple-push
-XNAP EP VRP TP VSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNBP DP SP TP VSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPCP DP DP VDD VDD sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-XPDP EP DP VDD VDD sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-XNTP TP TAIL_A VSS VSS sg13_lv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNUP TP TAIL_A WP VSS sg13_lv_nmos w=1.5u l=0.6u ng=3 as=0.36p ad=0.36p ps=3.44u pd=3.44u
-XNVP WP MODEB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNLP DP TAIL_A VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNMP EP TAIL_A VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* The VRP side is split. XNAP drives EP against three quarters of the sense current (XPEP),
+* and XNAS feeds the GP pull-down. XPCB runs near the XPUP density, so DB sits close to the EP
+* level at every corner and the EP mirror adds little offset. The tail is off in triple-push.
+XNAP EP VRP TP VSS sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
+XNAS DA VRP TP VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNBP DB VT_PP TP VSS sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XPCB DB DB VDD VDD sg13_lv_pmos w=30u l=0.13u ng=5 as=6.6p ad=6.6p ps=38.2u pd=38.2u
+XPEP EP DB VDD VDD sg13_lv_pmos w=22u l=0.13u ng=4 as=5.83p ad=4.18p ps=35.12u pd=23.52u
+XPEH EP MODEB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds XPUP off in triple-push
+XNUP WP TAIL_A VSS VSS sg13_lv_nmos w=5u l=0.6u ng=10 as=1.1p ad=0.95p ps=10.4u pd=8.8u ; about 100 uA
+XNVP TP MODEB WP VSS sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * sink
-* XPGP copies 1.5 times the sense current against three quarters of the tail current, so XNDP
-* runs class AB around the level (about 0.2 mA in push-push) and pulls hard above it.
-* XCKP kicks GP up on the falling MODE edge, and XPJP cuts the copy in triple-push.
-XPGP JP DP VDD VDD sg13_lv_pmos w=18u l=0.3u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u
-XPJP GP MODEI JP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCKP MODEB GP cap_cmim w=4u l=4u
-XNKP GP TAIL_A VSS VSS sg13_lv_nmos w=1.5u l=0.6u ng=3 as=0.36p ad=0.36p ps=3.44u pd=3.44u
-XNGP GP GP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XNDP VT_PP GP VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* GP is pulled up by a copy of the sense side and down by a mirror of XNAS, so XNDP pulls hard
+* above the level. At rest it carries a few uA, and about 70 uA at fast_hot, class AB with
+* XPUP. XCKP kicks GP up on the falling MODE edge. XNGP limits GP, so XNDP sinks at most about
+* 35 times the GP current. XNKP holds GP down while the pair waits for VRP after the ramp.
+XPCA DA DA VDD VDD sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPMP ND DA VDD VDD sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNMD ND ND VSS VSS sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPGB GP DB VDD VDD sg13_lv_pmos w=26u l=0.13u ng=4 as=6.89p ad=4.94p ps=41.12u pd=27.52u
+XNGA GP ND VSS VSS sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNKP GP TAIL_A VSS VSS sg13_lv_nmos w=1u l=0.6u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
+XCKP MODEB GP cap_cmim w=7u l=7u
+XNGL GP MODEI VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNGP GP GP VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XNDP VT_PP GP VSS VSS sg13_lv_nmos w=28u l=0.13u ng=7 as=5.92p ad=5.92p ps=34.96u pd=34.96u
 
 * output
-XPUP VT_PP EP VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-XRSP VT_PP VSS VSS rhigh w=0.5u l=26.9u
+* XPUQ copies 1/40 of the XPUP current into the tail, as on VT_TP. The switched bleed sets the
+* XPUP operating point in push-push and draws nothing in triple-push.
+XPUP VT_PP EP VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+XPUQ AP EP VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XNAQ AP AP VSS VSS sg13_lv_nmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XNAR TP AP VSS VSS sg13_lv_nmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XCEP EP VSS cap_cmim w=5u l=5u ; holds EP low while the supply ramps
+XNBL WB TAIL_A VSS VSS sg13_lv_nmos w=2u l=0.6u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u ; about 45 uA
+XNBS VT_PP MODEB WB VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPXP VT_PP MODEB VDD VDD sg13_lv_pmos w=80u l=0.13u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 
 * WIRE LOADS
-* finger drain, level and clamp nets, about 20 um each, and the VC line to the three cascodes
+* finger drain, level, clamp and kick nets, about 20 um each, and the VC line to the three cascodes
 XCWXA XA VSS cparasitic c=3f
 XCWXS XS VSS cparasitic c=3f
 XCWXB XB VSS cparasitic c=3f
@@ -220,4 +258,15 @@ XCWQL QL VSS cparasitic c=3f
 XCWXL XL VSS cparasitic c=3f
 XCWQE QE VSS cparasitic c=3f
 XCWVC VC VSS cparasitic c=6f
+XCWMK MKB VSS cparasitic c=3f
+XCWMD MBD VSS cparasitic c=3f
+XCWKB KB VSS cparasitic c=3f
+XCWNK NK VSS cparasitic c=3f
+* level amplifier nets, about 10 um each
+XCWAD AD VSS cparasitic c=2f
+XCWDA DA VSS cparasitic c=2f
+XCWDB DB VSS cparasitic c=4f
+XCWND ND VSS cparasitic c=2f
+XCWAP AP VSS cparasitic c=2f
+XCWWB WB VSS cparasitic c=2f
 .ends bias

@@ -80,7 +80,7 @@ The plan was reviewed twice before design work and once after the first whole ci
    * - 14
      - Bias start-up is slower than the whole start-up budget (tails 6.5 ns after the ramp).
      - serious
-     - Each tail line is driven by a loop with a pull-up from VDD, and IREF is sunk at the loop's comparison node. With the present core, buffer and varactor loads TAIL_A and both base lines settle within 2.2 ns of the ramp at every corner, while TAIL_BC, BUFB, HOLD, VT_TP and VT_PP after the ramp and TAIL_BC, both base lines, HOLD, VT_TP and VT_PP after a MODE edge still miss the 3 ns and 2 ns limits at one corner or more (Design failures, TAIL_BC loop and tuning-level drivers; bias_settling in signoff/pending).
+     - Each tail line is driven by a loop with a pull-up from VDD, and IREF is sunk at the loop's comparison node. With the present core, buffer and varactor loads TAIL_A, both base lines and VBAND settle within 2.2 ns of the ramp and of either MODE edge at every corner, on 0.94 mA at tt. HOLD after the ramp (3.0 to 3.2 ns), TAIL_BC after a rising edge (2.1 to 3.9 ns) and VT_TP and VT_PP at slow_cold or fast_hot still miss the 3 ns and 2 ns limits (Design failures, Bias lines still over their settling limits; bias_settling in signoff/pending).
      - benches/bias.sp (settling times at each corner), startup_ramp
    * - 15
      - The MODE step runs measured a second ramp, because the step came at 6 ns.

@@ -49,7 +49,7 @@ The full set, including 0.35 um and 0.45 um at 32 fingers, is in tables/tradeoff
 - The linear current scaling is optimistic, because a larger core adds its own capacitance in both modes, about 2 fF per mS of negative conductance. The cost of every row above 60 mW is therefore higher still.
 - The phase-noise estimate stays near -103 to -106 dBc/Hz over the whole table. It does not decide the choice.
 
-We therefore keep the band section at 0.25 um and 32 fingers. The overlap is out of reach at tt with a core that fits the power limit, and this is the first of three recorded attempts on the overlap and main_typical rows, which stay in signoff/pending with their figures. Both bands still meet their range, output and start-up rows at tt.
+We therefore keep the band section at 0.25 um and 32 fingers. The overlap is out of reach at tt with a core that fits the power limit. This is the first of three recorded attempts on the overlap and main_typical rows, and the design failure notes (section Bands do not overlap) give the other two, larger DC blocks and a lower push-push base level. Both rows stay in signoff/pending with their figures. Both bands still meet their range, output and start-up rows at tt.
 
 ## What would close it
 

@@ -68,7 +68,13 @@ The npn13G2 thermal network has a time constant near 5 ns at Nx = 4 (3.3 kK/W an
 
 ## Bands do not overlap
 
-The port bench gives a ratio C_tp,max / C_pp,min of 1.88 at tt against 2.30 needed. The cores put about 115 fF on every port in both modes, a quarter of the triple-push total. The trade-off note (doc/band_ratio.md) finds no band section that closes the ratio within 60 mW of triple-push power. The overlap and main_typical rows stay pending with their figures.
+The port bench gives a ratio C_tp,max / C_pp,min of 1.88 at tt against 2.30 needed. The cores put about 115 fF on every port in both modes, a quarter of the triple-push total. Three attempts are recorded:
+
+- The trade-off note (doc/band_ratio.md) finds no band section that closes the ratio within 60 mW of triple-push power.
+- DC blocks of ten times their sections in place of five (port bench at tt, scratch copy) raised the ratio from 1.89 to 1.98, which is worth about 2% of overlap. The net port conductance in triple-push at VTUNE 0 fell from -37.3 to -32.7 mS, and the gates would take twice as long to settle behind the larger blocks, which delays every settled window. Not kept.
+- A push-push base level 0.25 V lower (Base-collector peaks over 0.5 V) moved the push-push top from 83.5 to 87.8 GHz at tt, about 5% of overlap, but no corner-robust circuit for it is built yet.
+
+Together they would leave the overlap near -3% at tt. The overlap and main_typical rows stay pending with their figures.
 
 ## Triple-push rejection lost under mismatch
 
@@ -134,5 +140,29 @@ The cores are meant to keep the peak Vbc under 0.5 V. Over whole runs it reaches
 
 - 430 fF of base coupling in place of 600 fF (scratch runs at tt) left the push-push port amplitude and the peak where they were (0.39 V and 0.65 V at VTUNE 0.5 V) and cost 0.6 dB of triple-push output at band centre.
 
-Lowering the peak in push-push needs a lower base level or a smaller swing. The first costs triple-push rejection (Push-push run at slow_cold not settled with 600 fF coupling), the second the output target. This is the first recorded attempt.
+Lowering the peak in push-push needs a lower base level or a smaller swing. A lower base level in triple-push costs rejection (Push-push run at slow_cold not settled with 600 fF coupling), and a smaller swing costs the output target, so the next two attempts lower the core A base in push-push only.
 
+- In scratch runs at VTUNE 0.5 V the base feed of core A was moved down by a fixed 0.10, 0.15, 0.20 and 0.25 V in push-push (a scratch level shift, not a circuit). At tt the window peak fell to 0.59, 0.56, 0.50 and 0.42 V. The output rose from -12.0 to -10.6, -9.9, -9.3 and -8.9 dBm and the frequency from 83.5 to 85.0, 85.8, 86.8 and 87.8 GHz, because the HBTs no longer store charge in a forward-biased base-collector junction. Vce stayed at or under 1.53 V. With 0.15 V the window peak was 0.50 V at slow_cold and 0.57 V at fast_hot. The peak over the whole run stayed at 0.62 to 0.66 V, set by the start-up overshoot 1.8 to 2.4 ns after the ramp.
+- A real push-push drop was then built: the BIAS_A feed through 1 kohm with a 200 uA copy of a tail finger sinking from it in push-push, and a PMOS bypass in triple-push. At tt it gave a window peak of 0.42 V, -8.9 dBm and 87.8 GHz, and 0.52 V at fast_hot. At slow_cold push-push started and then died, because the base sat 0.25 V lower while Vbe there is near 1 V, which leaves the tail NMOS no headroom. BIAS_A also took 3.6 ns to settle after the falling MODE edge (bias bench, tt), and the block drew 0.13 mA more in push-push. It was not kept.
+
+The two runs show what a fix needs: a push-push base level that follows the supply less than the HBTs' Vbe does, about 0.93 V above VSS at every corner, from a low-impedance driver like those of the tuning levels. That is 0.16 V under the present level at slow_cold and 0.28 V at fast_hot. A first cut of such a driver (a resistor reference with a PMOS clamp, scratch runs) came out at 0.79 to 0.83 V over the three corners, and push-push then did not start at tt or slow_cold, so the level has to hold within a few tens of mV. It is not built, and the row stays pending after three recorded attempts. In triple-push the peak over a whole run comes from the supply ramp: cores B and C reach their current before core A, so P3 carries both of its HBTs' current step at once, rings down to 0.65 V about 1 ns after the ramp starts, and the bases sit 0.6 V above it (scratch run at tt, VTUNE 0.25 V).
+
+
+## Bias lines still over their settling limits
+
+The block is meant to bring every line within 5% of its final value 3 ns after the ramp and 2 ns after a MODE edge, on 1 mA at tt. Before this round it drew 1.16 mA, and TAIL_BC, BIAS_A, BIAS_BC, HOLD, VT_TP and VT_PP missed at one corner or more (up to 6.3 ns for VT_PP with MODE open). What was kept:
+
+- The cascode level runs at about 30 uA in place of 150 uA, and the IREF detector at half its current. HOLD's VGH branch runs at two thirds of its current at the same density.
+- A kick from VDD charges BIAS_BC for about 2 ns after a rising MODE edge, so the base charging current no longer sags the mirror rail, and BIAS_A no longer moves at that edge.
+- XNXB empties TAIL_BC within 0.5 ns of a falling edge, before the bases fall. A slower pull-down left the tails pulling the B and C emitters to about 30 mV, and HOLD took 3.5 ns at slow_cold to recharge them. XPOC lends TAIL_BC a share of the TAIL_A drive during the ramp.
+- Both tuning-level amplifiers sense their output all the time (the sense switches kicked the references by up to 0.15 V at a rising edge), with a tail that grows with the output current and larger output devices. VT_PP has a split input pair, and a switched bleed replaces its rhigh load.
+
+The bias bench now gives 0.94 mA at tt in triple-push and 0.70 mA in push-push (1.02 mA in triple-push at fast_hot). The lines that still miss are these (make bias at each corner). Each has three or more attempts below, except BUFB, which misses by 0.01 ns and was not worked on.
+
+- TAIL_BC after a rising edge takes 2.14, 2.74 and 3.85 ns at tt, slow_cold and fast_hot. The core bases lag BIAS_BC through their 1.5 kohm feeds, and meanwhile the tails pull the B and C emitters low, so TAIL_BC stalls on the tails' gate-drain charge and comes back late. A larger mirror ratio in the loop (8 to 1) let the feedback diode's pole fall below the loop bandwidth and overshot (4.2 to 6.1 ns). A stronger pull-down fixed fast_hot but broke the current budget. A wider follower and a sweep of the EB clamp traded fast_hot against the other corners, and 36 combinations of the four gave no point within 2 ns at all three corners (2.6 ns at best).
+- HOLD takes 3.04 to 3.20 ns after the ramp. VGH is the XMRA current times XRH, so HOLD lands only when the TAIL_A loop is within a few percent. A wider pass device moved the HOLD level by up to 19 mV, and a kicked second pass device slowed the ramp. HOLD also takes 2.65 ns after a rising edge at slow_cold.
+- VT_TP takes 3.50 ns after the ramp at slow_cold, and VT_PP 4.02 to 4.17 ns with MODE open at slow_cold and fast_hot (3.09 ns at tt), because their references follow the YA line, which settles 2.4 to 2.6 ns after the ramp. A replica at twice the density, a reference mirror fed from TAIL_A and a larger amplifier tail gave 3.2 to 3.5 ns.
+- VT_PP takes 2.12 and 3.47 ns after a falling edge at slow_cold and fast_hot. At fast_hot a slow release of the sink leaves a 50 mV undershoot, and a faster release removes the class-AB current that keeps the level within 10 mV of its offset. A fully symmetric amplifier settled in 1.4 to 1.7 ns but moved the push-push level by up to 39 mV.
+- TAIL_BC after the ramp at slow_cold (3.49 ns), where the attempts above on the TAIL_BC loop apply too, and BUFB after the ramp and with MODE open at slow_cold (3.01 and 3.00 ns).
+
+In the whole circuit at tt (VTUNE 0.25 V, scratch runs) the output, rejection and supply power moved by less than 0.1 dB, 1 dB and 0.3 mW in either mode, and triple-push started 0.16 ns later.
