@@ -18,28 +18,28 @@ bias: IREF, MODE -> tails, bases, HOLD, VBAND, VT_TP, VT_PP, buffer
 
 ## Results
 
-Every figure is from the schematic (transistor level, kit models, estimated wire loads, lumped clover, trap and bias-T) and from one run of `signoff run signoff/clover_vco.toml` in the work tree on the committed circuit: the vco bench at each corner and the rejection bench over ten mismatch samples at tt. The report of a run is build/signoff/clover_vco/report.json.
+Every figure is from the schematic (transistor level, kit models, estimated wire loads, lumped clover, trap and bias-T) and from one run of `signoff run signoff/clover_vco.toml`, the one that the test command makes in a fresh clone of the committed circuit: the vco bench at each corner and the rejection bench over ten mismatch samples at tt. The report of a run is build/signoff/clover_vco/report.json.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Triple-push output band | | 92.3 to 101.8 GHz | 91.4 to 103.3 GHz | 93.0 to 101.0 GHz | |
-| Push-push output band | | 77.4 to 83.5 GHz | 76.3 to 82.2 GHz | 78.7 to 84.9 GHz | |
-| Tuning range, triple-push | at least 7% | 9.8% | 12.2% | 8.3% | met |
-| Tuning range, push-push | at least 7% | 7.6% | 7.5% | 7.6% | met |
-| Band overlap | at least 1% | -10.5% | -11.2% | -9.5% | pending |
-| Combined range | at least 13% at tt | 9.8% | | | pending |
-| Lowest and highest output | 75 to 110 GHz | 77.4 / 101.8 GHz | 76.3 / 103.3 GHz | 78.7 / 101.0 GHz | met |
-| Output, push-push, lowest in band | at least -20 dBm | -14.9 dBm | -15.2 dBm | -15.1 dBm | met |
-| Output, triple-push, lowest in band | at least -20 dBm | -18.4 dBm | -24.3 dBm | -15.9 dBm | pending |
-| Rejection, push-push, ten samples | at least 15 dBc | 24.5 to 25.8 dBc | | | met |
-| Rejection, triple-push, ten samples | at least 15 dBc | 19.2 to 27.2 dBc | | | met |
-| Start-up after the supply ramp | at most 10 ns | 4.8 ns | 6.8 ns | 4.4 ns | met |
-| Start-up after a MODE step | at most 10 ns | 5.0 ns | 5.3 ns | 5.6 ns | met |
-| DC power, triple-push | at most 60 mW at tt | 48.5 mW | | | met |
-| Peak collector-emitter voltage | at most 1.6 V at fast_hot | 1.45 V | 1.40 V | 1.53 V | met |
+| Triple-push output band | | 92.3 to 101.7 GHz | 91.6 to 103.4 GHz | 93.0 to 101.0 GHz | |
+| Push-push output band | | 77.2 to 83.3 GHz | 76.4 to 82.1 GHz | 78.6 to 84.8 GHz | |
+| Tuning range, triple-push | at least 7% | 9.7% | 12.1% | 8.3% | met |
+| Tuning range, push-push | at least 7% | 7.7% | 7.2% | 7.6% | met |
+| Band overlap | at least 1% | -10.7% | -11.6% | -9.6% | pending |
+| Combined range | at least 13% at tt | 9.7% | | | pending |
+| Lowest and highest output | 75 to 110 GHz | 77.2 / 101.7 GHz | 76.4 / 103.4 GHz | 78.6 / 101.0 GHz | met |
+| Output, push-push, lowest in band | at least -20 dBm | -15.0 dBm | -15.3 dBm | -15.2 dBm | met |
+| Output, triple-push, lowest in band | at least -20 dBm | -18.4 dBm | -24.2 dBm | -15.9 dBm | pending |
+| Rejection, push-push, ten samples | at least 15 dBc | 24.7 to 25.6 dBc | | | met |
+| Rejection, triple-push, ten samples | at least 15 dBc | 17.7 to 34.4 dBc | | | met |
+| Start-up after the supply ramp | at most 10 ns | 4.9 ns | 6.4 ns | 4.4 ns | met |
+| Start-up after a MODE step | at most 10 ns | 5.5 ns | 4.1 ns | 5.3 ns | met |
+| DC power, triple-push | at most 60 mW at tt | 48.2 mW | | | met |
+| Peak collector-emitter voltage | at most 1.6 V at fast_hot | 1.44 V | 1.40 V | 1.52 V | met |
 | Phase noise, model rows | | | | | not built |
 
-At tt band centre the output is -13.8 dBm in push-push and -16.8 dBm in triple-push, with the triple-push ports 2.0 degrees off their 120-degree spacing. Over the ten mismatch samples the triple-push ports sit 1.2 to 5.0 degrees off, with a port amplitude spread of 3.1% to 8.4%. The bands do not overlap. The trade-off note (doc/band_ratio.md) shows why no band section closes the ratio within the 60 mW limit. Triple-push output at slow_cold and VTUNE 0 falls to -24.3 dBm, where the core margin is 1.6. signoff/pending lists every row and part that is not met or not built, with its figure and reason.
+At tt band centre the output is -13.9 dBm in push-push and -16.8 dBm in triple-push, with the triple-push ports 1.8 degrees off their 120-degree spacing. Over the ten mismatch samples the triple-push ports sit 0.6 to 6.9 degrees off, with a port amplitude spread of 1.3% to 10.1%. The bands do not overlap. The trade-off note (doc/band_ratio.md) shows why no band section closes the ratio within the 60 mW limit. Triple-push output at slow_cold and VTUNE 0 falls to -24.2 dBm, where the core margin is 1.6. The bias block draws 0.94 mA at tt (bias bench), and some of its lines still settle later than 3 ns after the ramp or 2 ns after a MODE edge. signoff/pending lists every row and part that is not met or not built, with its figure and reason.
 
 ## Pins
 

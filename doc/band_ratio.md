@@ -45,7 +45,7 @@ The full set, including 0.35 um and 0.45 um at 32 fingers, is in tables/tradeoff
 ## What the table shows
 
 - The ratio of 2.30 lies between L = 0.30 um and 0.35 um with 128 band fingers (2.28 and 2.39 at tt). The tank Q is then 2.3 to 1.9, and the cores would need 13.0 to 16.0 mA per HBT and 102 to 123 mW in triple-push, against the specification's 60 mW.
-- Within 60 mW the best point is the present one (0.25 um, 32 fingers), with an overlap of -9.8% at tt (the signoff run's transient bands give -10.5%). The next step (0.30 um, 32 fingers) gains 1.7% of overlap for 5 mW and lands at 62 mW.
+- Within 60 mW the best point is the present one (0.25 um, 32 fingers), with an overlap of -9.8% at tt (the signoff run's transient bands give -10.7%). The next step (0.30 um, 32 fingers) gains 1.7% of overlap for 5 mW and lands at 62 mW.
 - The linear current scaling is optimistic, because a larger core adds its own capacitance in both modes, about 2 fF per mS of negative conductance. The cost of every row above 60 mW is therefore higher still.
 - The phase-noise estimate stays near -103 to -106 dBc/Hz over the whole table. It does not decide the choice.
 
