@@ -5,9 +5,10 @@
 .param mode_start=1 mode_end=1 t_step=100n vtune=0.25 noise_ua=8.84
 
 * SUPPLY
-* 1 ns ramp behind 0.1 ohm of regulator output and supply lead
+* 1 ns ramp behind 0.1 ohm and 1 nH of regulator output and supply lead
 VS vs 0 pwl(0 0 1n {vdd})
-RS vs vdd 0.1
+RS vs vl 0.1
+LS vl vdd 1n
 
 * INPUTS
 * MODE follows the supply ramp, then steps once at t_step with a 50 ps edge

@@ -18,6 +18,19 @@ XTR CN VSS cn_trap
 XBUF CN COL BUFB VDD VSS buffer
 XT COL OUT VDD bias_tee
 
+* SUPPLY DECOUPLING
+* About 25 pF across the macro's supply. Each branch carries 25 ohm of rsil, so the bank as a whole
+* is about 6 ohm, near the 6.3 ohm characteristic impedance of a 1 nH supply lead against 25 pF.
+* An undamped bank rings with the lead near 1 GHz at every MODE edge.
+XRD1 VDD D1 VSS rsil w=2u l=6u
+XRD2 VDD D2 VSS rsil w=2u l=6u
+XRD3 VDD D3 VSS rsil w=2u l=6u
+XRD4 VDD D4 VSS rsil w=2u l=6u
+XCD1 D1 VSS cap_cmim w=65u l=65u
+XCD2 D2 VSS cap_cmim w=65u l=65u
+XCD3 D3 VSS cap_cmim w=65u l=65u
+XCD4 D4 VSS cap_cmim w=65u l=65u
+
 * WIRE LOADS
 * port leads into the clover, about 20 um each, and the CN tap to the buffer
 XCW1 P1 VSS cparasitic c=5f
