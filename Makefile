@@ -57,3 +57,11 @@ plots:
 
 clean:
 	rm -rf build
+
+# block benches once at the crossed corners, outside CI (JOBS ngspice runs at once)
+JOBS ?= 2
+CROSSING_ARGS ?=
+
+.PHONY: crossings
+crossings:
+	python3 scripts/crossings.py --jobs $(JOBS) $(CROSSING_ARGS)

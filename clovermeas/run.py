@@ -80,8 +80,8 @@ def measure_run(wave, n, t_event, ports=("v(p1)", "v(p2)"), out="v(out)", t_stop
         fail(str(error))
     found["freq_spread"], found["amp_spread"] = settled.freq_spread, settled.amp_spread
     if not settled.ok:
-        fail(f"not settled: frequency spread {100 * settled.freq_spread:.2f}%, "
-             f"harmonic-{n} amplitude spread {100 * settled.amp_spread:.2f}% (limit 1%)")
+        fail(f"not settled: frequency moves {100 * settled.freq_spread:.2f}%, "
+             f"harmonic-{n} amplitude moves {100 * settled.amp_spread:.2f}% across the window (limit 1%)")
     if n == 3 and phase_ports and found["phase"].error_deg > phase_tol:
         fail(f"triple-push ports {found['phase'].error_deg:.1f} degrees off 120-degree spacing "
              f"(limit {phase_tol:g})")

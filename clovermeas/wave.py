@@ -23,7 +23,7 @@ from .units import R_LOAD, vpeak_to_dbm
 
 SETTLE_WAIT = 12e-9       # event -> earliest start of the settled window (HBT thermal tau near 5 ns)
 SETTLED_PERIODS = 30      # least fundamental periods in a settled window
-SETTLED_TOL = 0.01        # 1 % spread allowed across the settled window
+SETTLED_TOL = 0.01        # 1 % movement allowed across the settled window
 GATE_TOL = 0.02           # varactor gate within 20 mV of its level
 GATE_PERIODS = 2          # gate level averaged over whole fundamental periods
 ENVELOPE_PERIODS = 4      # envelope averaging for start-up (rejects a neighbouring mode)
@@ -310,21 +310,38 @@ def _spread(values):
     return float((v.max() - v.min()) / abs(v.mean()))
 
 
-def settled_level(t, x, f0, n, window, periods=1, parts=3):
-    """(mean, spread) of the harmonic-n envelope of x inside window.
+def drift(times, values, window):
+    """Movement of values across window, relative to their mean: a fitted straight line's
+    rise from the window's start to its end (negative when falling)."""
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    if times.size < 3 or times.shape != values.shape:
+        raise MeasurementError(f"{times.size} points to judge a movement, need at least 3")
+    mean = float(values.mean())
+    if not (np.isfinite(mean) and mean != 0):
+        raise MeasurementError("no level to judge a movement against")
+    slope = np.polyfit(times - times.mean(), values, 1)[0]
+    return float(slope * (window[1] - window[0]) / abs(mean))
 
-    spread is (max - min) / mean of the means of `parts` equal pieces.
-    """
+
+def movement(times, values, window, parts=3):
+    """How far values move across window: the larger of the fitted drift (a ramp, read in
+    full) and the spread of the means of `parts` pieces (a rise and fall, which a line misses)."""
+    pieces = [piece.mean() for piece in np.array_split(np.asarray(values, dtype=float), parts)]
+    return max(abs(drift(times, values, window)), _spread(pieces))
+
+
+def settled_level(t, x, f0, n, window, periods=1, parts=3):
+    """(mean, movement) of the harmonic-n envelope of x inside window (see movement)."""
     t0, t1 = _window(np.asarray(t, dtype=float), window)
     tc, env = envelope(t, x, f0, n, periods)
     half = 0.5 * periods / f0
     inside = (tc - half >= t0 - 1e-15) & (tc + half <= t1 + 1e-15)
-    if inside.sum() < parts:
+    if inside.sum() < max(parts, 3):
         raise MeasurementError("settled window too short for the envelope")
     level = float(env[inside].mean())
     if not level > 0:
         raise MeasurementError("no harmonic-%d envelope in the settled window" % n)
-    return level, _spread([piece.mean() for piece in np.array_split(env[inside], parts)])
+    return level, movement(tc[inside], env[inside], (t0, t1), parts)
 
 
 def startup_time(t, x, f0, n, t_event, window, frac=0.9, periods=1,
@@ -367,31 +384,47 @@ def startup_time(t, x, f0, n, t_event, window, frac=0.9, periods=1,
 # ------------------------------------------------------------ settled check
 class Settled(NamedTuple):
     ok: bool
-    freq_spread: float   # (max - min) / mean of the parts' frequencies
+    freq_spread: float   # movement of the frequency across the window, relative
     amp_spread: float    # same for the wanted-harmonic amplitude
-    freqs: tuple
+    freqs: tuple         # of each part
     amps: tuple
+    freq_drift: float    # fitted line's rise across the window, relative, signed
+    amp_drift: float
 
 
 def settled_check(t, x_diff, x_out, n, window, parts=3, tol=SETTLED_TOL,
                   min_periods=SETTLED_PERIODS):
-    """Split window into `parts`; zero-crossing frequency of x_diff and the
-    harmonic-n amplitude of x_out in each; relative spreads vs tol.
+    """Movement across window of the zero-crossing frequency of x_diff (period by
+    period) and of the harmonic-n envelope of x_out (one period wide), judged
+    against tol.  A movement is the larger of a fitted line's rise across the
+    whole window and the spread of the means of `parts` pieces.
 
     Raises (not just ok=False) when the window has fewer than min_periods
     periods or a part cannot be measured.
     """
     t = np.asarray(t, dtype=float)
     t0, t1 = _window(t, window)
-    frequency(t, x_diff, (t0, t1), min_periods=min_periods)
+    f0 = frequency(t, x_diff, (t0, t1), min_periods=min_periods)
+    crossings = zero_crossings(t, x_diff, (t0, t1))
     edges = np.linspace(t0, t1, parts + 1)
     freqs, amps = [], []
     for a, b in zip(edges[:-1], edges[1:]):
         freqs.append(frequency(t, x_diff, (a, b)))
         amps.append(segment_amplitudes(t, x_diff, x_out, [n], (a, b))[n])
-    fs, as_ = _spread(freqs), _spread(amps)
-    return Settled(fs <= tol and as_ <= tol, fs, as_,
-                   tuple(map(float, freqs)), tuple(map(float, amps)))
+
+    # frequency of every period
+    mids, periods = 0.5 * (crossings[1:] + crossings[:-1]), np.diff(crossings)
+    freq_drift = drift(mids, 1.0 / periods, (t0, t1))
+    fs = max(abs(freq_drift), _spread(freqs))
+
+    # envelope of the wanted harmonic
+    tc, env = envelope(t, x_out, f0, n)
+    half = 0.5 / f0
+    inside = (tc - half >= t0 - 1e-15) & (tc + half <= t1 + 1e-15)
+    amp_drift = drift(tc[inside], env[inside], (t0, t1))
+    as_ = max(abs(amp_drift), _spread(amps))
+    return Settled(fs <= tol and as_ <= tol, fs, as_, tuple(map(float, freqs)),
+                   tuple(map(float, amps)), freq_drift, amp_drift)
 
 
 def require_settled(t, x_diff, x_out, n, window, parts=3, tol=SETTLED_TOL,
@@ -400,8 +433,8 @@ def require_settled(t, x_diff, x_out, n, window, parts=3, tol=SETTLED_TOL,
     s = settled_check(t, x_diff, x_out, n, window, parts, tol, min_periods)
     if not s.ok:
         raise MeasurementError(
-            f"not settled: frequency spread {100 * s.freq_spread:.2f}%, "
-            f"harmonic-{n} amplitude spread {100 * s.amp_spread:.2f}% (limit {100 * tol:g}%)")
+            f"not settled: frequency moves {100 * s.freq_spread:.2f}%, "
+            f"harmonic-{n} amplitude moves {100 * s.amp_spread:.2f}% across the window (limit {100 * tol:g}%)")
     return s
 
 

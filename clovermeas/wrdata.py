@@ -2,8 +2,9 @@
 and for the run table a deck writes beside them.
 
 Line 1: vector names separated by blanks, the first one 'time'.
-Then one row per time point, as many floats as names. Anything doubtful
-raises MeasurementError: no zeros, no NaN passed on.
+Then one row per time point, as many numbers as names, each exactly in the
+format wrdata prints. Anything doubtful raises MeasurementError: no zeros,
+no NaN passed on.
 """
 import math
 import os
@@ -45,6 +46,12 @@ class Wave:
         return self.column(pos) - self.column(neg)
 
 
+# sign, one digit, the point, a fixed count of digits (numdgt), 'e', sign and two or three
+# exponent digits, as wrdata prints every value with '% .*e'.  A value cut inside, such as
+# 1.2345e-0, 1.2345e or 1.23, reads 10 or more times off, so it must not parse.
+WRDATA_NUMBER = re.compile(r"-?\d\.(\d+)e[-+]\d{2,3}")
+
+
 def read_wrdata(path):
     """Read one wrdata file into a Wave; raise MeasurementError on any defect."""
     if not os.path.isfile(path):
@@ -65,20 +72,26 @@ def read_wrdata(path):
     if len(lines) < 3:
         raise MeasurementError(f"{path}: {len(lines) - 1} data rows, need at least 2")
     ncol = len(names)
+    first = lines[1].split()[0] if lines[1].split() else ""
+    digits = len(first.split("e")[0].split(".")[-1]) if WRDATA_NUMBER.fullmatch(first) else None
     rows = []
     for lineno, line in enumerate(lines[1:], start=2):
         tok = line.split()
         if len(tok) != ncol:
             raise MeasurementError(
                 f"{path}:{lineno}: {len(tok)} values, header has {ncol} (truncated or garbled row)")
-        try:
-            vals = [float(x) for x in tok]
-        except ValueError:
-            raise MeasurementError(f"{path}:{lineno}: non-numeric token in {line.strip()[:80]!r}") from None
-        if not all(math.isfinite(v) for v in vals):
+        if any(x.lower().lstrip("+-") in ("nan", "inf", "infinity") for x in tok):
             raise MeasurementError(f"{path}:{lineno}: NaN or inf in {line.strip()[:80]!r}")
-        rows.append(vals)
+        for x in tok:
+            match = WRDATA_NUMBER.fullmatch(x)
+            if not match or len(match[1]) != digits:
+                raise MeasurementError(
+                    f"{path}:{lineno}: {x!r} is not a number as ngspice writes it, with {digits} digits "
+                    f"after the point (non-numeric, or cut short)")
+        rows.append([float(x) for x in tok])
     data = np.asarray(rows, dtype=float)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: a value beyond the range of a float")
     dt = np.diff(data[:, 0])
     if np.any(dt <= 0):
         i = int(np.argmax(dt <= 0)) + 1

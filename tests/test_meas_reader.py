@@ -43,10 +43,34 @@ def test_reads_real_ngspice_file():
     ("time_backwards.txt", "not increasing"),
     ("two_sets.txt", "not increasing"),
     ("no_time_first.txt", "time"),
+    # the last value of row 7 cut short, then a newline: 5.38653151e-02 read as 5.3865 or 0.538
+    ("cut_exponent_digits.txt", r":7: '5.38653151e-0' is not a number as ngspice writes it"),
+    ("cut_after_e.txt", r":7: '5.38653151e' is not a number"),
+    ("cut_exponent.txt", r":7: '5.3865' is not a number"),
+    ("short_mantissa.txt", r":5: '2.0567e-01' is not a number .* 8 digits"),
 ])
 def test_bad_files_raise(name, words):
     with pytest.raises(cm.MeasurementError, match=words):
         cm.read_wrdata(case(name))
+
+
+def test_three_digit_exponent_and_sign_are_read():
+    w = cm.read_wrdata(case("three_digit_exponent.txt"))
+    assert w["v(out)"][2] == 1.23456789e-105
+    assert w.data.shape == (11, 5)
+
+
+@pytest.mark.parametrize("text", ["1.5e-3", "1.50000000E-03", "+1.50000000e-03", "1.50000000e-3",
+                                  "1.50000000e+0003", "15.0000000e-04", ".150000000e-02", "1.50000000",
+                                  "1.50000000e-03x", "0x1p-3"])
+def test_only_the_wrdata_format_is_a_number(tmp_path, text):
+    path = tmp_path / "run.txt"
+    path.write_text(" time  v(out) \n 0.00000000e+00 -1.00000000e-03 \n"
+                    f" 1.00000000e-12 {text} \n 2.00000000e-12  1.00000000e-03 \n")
+    with pytest.raises(cm.MeasurementError, match="not a number as ngspice writes it"):
+        cm.read_wrdata(path)
+    path.write_text(path.read_text().replace(text, "-1.50000000e-03"))
+    assert cm.read_wrdata(path)["v(out)"][1] == -1.5e-3
 
 
 def test_missing_file_and_vector_raise():

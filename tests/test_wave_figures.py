@@ -118,40 +118,80 @@ def test_rejection(n, levels, worst, rej_db):
 
 
 # -------------------------------------------------------------- settled check
-def _run(kind, t_end=2.5e-9, win=WIN, seed=5):
-    """Ports (differential) and OUT (3rd harmonic) whose amplitude or frequency moves in win."""
+def _run(grow=0.0, drift=0.0, ripple=0.0, t_end=2.5e-9, win=WIN, seed=5):
+    """Ports (differential) and OUT (3rd harmonic) whose amplitude and frequency ramp by
+    grow and drift across win; ripple puts 3.3 cycles of that relative size on the amplitude."""
     t = grid(t_end, seed=seed)
     t0, t1 = win
     u = np.clip((t - t0) / (t1 - t0), 0.0, 1.0)
-    amp = 1.0 + (0.03 * u if kind == "grow" else 0.0)
-    drift = 0.02 if kind == "drift" else 0.0
+    amp = (1.0 + grow * u) * (1.0 + ripple * np.sin(2 * np.pi * 3.3 * u))
     # phase of a frequency rising linearly by `drift` across the window
     phase = W * (t + drift * (t1 - t0) * u ** 2 / 2 + drift * np.clip(t - t1, 0, None))
     return t, np.cos(phase), 0.3 * amp * np.cos(3 * phase)
 
 
 def test_settled_passes():
-    t, xd, xo = _run("still")
+    t, xd, xo = _run()
     s = cm.require_settled(t, xd, xo, 3, WIN)
     assert s.ok and s.freq_spread < 1e-3 and s.amp_spread < 1e-3
     assert len(s.freqs) == 3 and s.freqs[0] == pytest.approx(F0, rel=1e-3)
 
 
-def test_growing_amplitude_fails():
-    t, xd, xo = _run("grow")                  # 3 % across the window
+@pytest.mark.parametrize("grow, ok", [(0.012, False), (0.008, True), (-0.012, False), (-0.008, True)])
+def test_amplitude_ramp_is_read_in_full(grow, ok):
+    # a ramp reads its whole rise across the window, with its sign, not two thirds of it
+    t, xd, xo = _run(grow=grow)
     s = cm.settled_check(t, xd, xo, 3, WIN)
-    assert not s.ok and s.amp_spread > 0.01 and s.freq_spread < 1e-3
-    assert s.amps[2] > s.amps[0]
-    with pytest.raises(MeasurementError, match="not settled"):
-        cm.require_settled(t, xd, xo, 3, WIN)
+    assert s.amp_drift == pytest.approx(grow / (1 + grow / 2), abs=5e-4)
+    assert s.amp_spread == pytest.approx(abs(s.amp_drift), abs=1e-6)
+    assert s.ok is ok and abs(s.freq_drift) < 2e-4
+    if not ok:
+        with pytest.raises(MeasurementError, match="not settled"):
+            cm.require_settled(t, xd, xo, 3, WIN)
 
 
-def test_drifting_frequency_fails():
-    t, xd, xo = _run("drift")                 # 2 % across the window
+@pytest.mark.parametrize("drift, ok", [(0.012, False), (0.008, True), (-0.012, False), (-0.008, True)])
+def test_frequency_ramp_is_read_in_full(drift, ok):
+    t, xd, xo = _run(drift=drift)
     s = cm.settled_check(t, xd, xo, 3, WIN)
-    assert not s.ok and s.freq_spread > 0.01 and s.amp_spread < 1e-3
-    with pytest.raises(MeasurementError, match="not settled"):
-        cm.require_settled(t, xd, xo, 3, WIN)
+    assert s.freq_drift == pytest.approx(drift / (1 + drift / 2), abs=5e-4)
+    assert s.freq_spread == pytest.approx(abs(s.freq_drift), abs=1e-6)
+    assert s.ok is ok and abs(s.amp_drift) < 1e-3
+
+
+def test_ripple_on_a_flat_envelope_passes():
+    t, xd, xo = _run(ripple=0.01)            # +-1 % of ripple, no trend
+    s = cm.require_settled(t, xd, xo, 3, WIN)
+    assert abs(s.amp_drift) < 3e-3 and s.amp_spread < 5e-3
+
+
+def test_rise_and_fall_fails_though_the_line_is_flat():
+    t, xd, xo = _run()
+    u = (t - WIN[0]) / (WIN[1] - WIN[0])
+    bump = 1.0 + 0.03 * np.clip(1 - np.abs(2 * u - 1), 0, None)   # up 3 % mid window, back down
+    s = cm.settled_check(t, xd, bump * xo, 3, WIN)
+    assert abs(s.amp_drift) < 1e-3
+    # thirds average 1 %, 2.5 % and 1 % over the flat level
+    assert not s.ok and s.amp_spread == pytest.approx(0.015 / 1.015, abs=1.5e-3)
+
+
+@pytest.mark.parametrize("grow, drift", [(0.015, 0.0), (0.0, 0.015)])
+def test_either_movement_fails_the_run(grow, drift):
+    t, xd, xo = _run(grow=grow, drift=drift)
+    s = cm.settled_check(t, xd, xo, 3, WIN)
+    assert not s.ok
+    assert max(s.freq_spread, s.amp_spread) == pytest.approx(0.015 / 1.0075, abs=5e-4)
+    assert min(s.freq_spread, s.amp_spread) < 1e-3
+
+
+def test_drift_of_a_known_line():
+    times = np.linspace(0.0, 2e-9, 41)
+    assert cm.drift(times, 2.0 + 0.01 * times / 2e-9, (0.0, 2e-9)) == pytest.approx(0.01 / 2.005, rel=1e-9)
+    assert cm.drift(times, 2.0 - 0.01 * times / 2e-9, (0.0, 2e-9)) == pytest.approx(-0.01 / 1.995, rel=1e-9)
+    with pytest.raises(MeasurementError):
+        cm.drift(times[:2], [1.0, 1.0], (0.0, 2e-9))
+    with pytest.raises(MeasurementError):
+        cm.drift(times, np.zeros_like(times), (0.0, 2e-9))
 
 
 # ---------------------------------------------------------------- start-up
