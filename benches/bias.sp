@@ -1,5 +1,7 @@
 Bias block bench: supply ramp, MODE steps, open MODE pin and missing IREF, with the core, buffer and varactor loads
 .include ../cells/bias.sp
+.include sg13g2_bondpad.lib
+.include sg13g2_esd.lib
 
 * CORNER
 .lib cornerMOSlv.lib mos_tt
@@ -26,6 +28,13 @@ IIREF IREF 0 pwl(0 {iref*(1-ramp)} 1n {iref})
 RIREF IREF 0 1meg
 VM VM 0 pwl(0 {vdd*(1-ramp)*mode_dc} 1n {vdd*(1-ramp+ramp*mode_dc)} 12n {vdd*(1-ramp+ramp*mode_dc)} 12.05n 0 24n 0 24.05n {vdd})
 RM VM MODE {1k + mode_open*1e15}
+
+* MODE PAD
+* The kit's bondpad model holds no capacitance, so 80 fF of pad to VDD stands in for it.
+XPAD MODE bondpad
+XESDP VDD MODE 0 diodevdd_2kv
+XESDN VDD MODE 0 diodevss_2kv
+CPAD MODE VDD 80f
 VT VT 0 {vtune}
 RT VT VTUNE 50
 
@@ -351,6 +360,12 @@ let offset_tp_v = lt_v - vth_tp_v
 echo lt_v = $&lt_v
 echo vth_tp_v = $&vth_tp_v
 echo offset_tp_eff_v = $&offset_tp_v
+foreach item $items
+  let vm = v(x{$item}.d) - @n.x{$item}.xt.nsg13_lv_nmos[vdss]
+  let id = @n.x{$item}.xt.nsg13_lv_nmos[ids] * 1e3
+  echo margin_{$item}_tp_v = $&vm
+  echo id_{$item}_tp_ma = $&id
+end
 alterparam mode_dc=0
 reset
 op
@@ -360,5 +375,11 @@ let offset_pp_v = lp_v - vth_pp_v
 echo lp_v = $&lp_v
 echo vth_pp_v = $&vth_pp_v
 echo offset_pp_eff_v = $&offset_pp_v
+foreach item a1 a2
+  let vm = v(x{$item}.d) - @n.x{$item}.xt.nsg13_lv_nmos[vdss]
+  let id = @n.x{$item}.xt.nsg13_lv_nmos[ids] * 1e3
+  echo margin_{$item}_pp_v = $&vm
+  echo id_{$item}_pp_ma = $&id
+end
 .endc
 .end

@@ -10,7 +10,11 @@ import numpy as np
 # LOOPS
 # name, instance, terminal position after the instance name, and the net it breaks from the driver
 LOOPS = [
-    ("tail", "XPOA", 2, "IREF"),
+    ("tail_a", "XPOA", 2, "IREF"),
+    ("tail_bc", "XPOB", 2, "EB"),
+    ("hold", "XPH2", 2, "XH"),
+    ("vt_tp", "XNBT", 2, "VT_TP"),
+    ("vt_pp", "XNBP", 2, "VT_PP"),
 ]
 
 MODES = {"tp": 1, "pp": 0}
@@ -99,6 +103,8 @@ def return_ratio(v_driver, v_load, i_forward):
 
 def margins(freq, ratio):
     """Phase margin at each unity-gain crossing, worst first, and the crossing frequencies."""
+    if np.all(np.abs(ratio) < 1.0):
+        return []
     if ratio[0].real <= 0:
         raise LoopError(f"return ratio {ratio[0]:.3g} at {freq[0]:.3g} Hz: not negative feedback")
     phase = np.degrees(np.unwrap(np.angle(ratio)))
@@ -125,7 +131,7 @@ def run(root, folder, loop, mode):
     result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=run_dir, capture_output=True, text=True)
     with open(os.path.join(run_dir, "loop.log"), "w") as out:
         out.write(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error|singular matrix|simulation\(s\) aborted", result.stdout + result.stderr, re.M):
+    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|doAnalyses", result.stdout + result.stderr, re.M):
         raise LoopError(f"{name} {mode}: ngspice failed, see {run_dir}/loop.log")
     # the probe holds the driver side exactly 1 V above the load side in the voltage run
     freq, (v_load,) = read_complex(os.path.join(run_dir, "voltage.txt"), 1)

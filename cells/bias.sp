@@ -10,7 +10,9 @@ XRM VDD VDDM VSS rppd w=8u l=3.07u
 XCM VDDM VSS cap_cmim w=32u l=32u
 
 * MODE INPUT
-* XNMK is a weak keeper, so an open pin settles low (push-push) and a driven pin sees no load.
+* XNMW pulls an open pin low with about 2 uA whatever the decode reads, so the pin settles in
+* push-push even against pad and ESD capacitance to VDD. XNMK, the keeper, only holds it there.
+XNMW MODE VDD VSS VSS sg13_lv_nmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XNMK MODE MODEN VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XNI1 MODEN MODE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPI1 MODEN MODE VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

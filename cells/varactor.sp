@@ -4,7 +4,7 @@
 * BAND SECTION
 * Inverted in triple-push (source-drain at VDD) and depleted in push-push (at VSS). Its gate has its
 * own DC block and sits at VSS, so it stays fully inverted at slow_cold whatever VTUNE does.
-XCBB P GB cap_cmim w=31.6u l=31.6u    ; 1.5 pF, ten times the section
+XCBB P GB cap_cmim w=21.6u l=21.6u    ; 0.7 pF, five times the section
 XRGB GB VSS VSS rppd w=1u l=1.6u      ; 500 ohm
 XB SB GB VDD varactor_band
 
@@ -12,11 +12,10 @@ XB SB GB VDD varactor_band
 * Both on the VTUNE gate node G. The triple-push section tunes on VT_TP and is parked depleted
 * (source-drain at VSS) in push-push. The push-push section tunes on VT_PP and is parked inverted
 * (source-drain at VDD) in triple-push.
-* The gate feed is 250 ohm, not 500. Behind the 4 pF block the gate tail at 500 ohm (about 2.7 ns)
-* still moved the push-push output by 1.5% between 12 and 16 ns after the ramp. 250 ohm costs about
-* 1.5 mS of port loss in each mode.
-XCBT P G cap_cmim w=51.4u l=51.4u     ; 4.0 pF, ten times both sections in triple-push
-XRGT VTUNE G VSS rppd w=2u l=1.6u     ; 250 ohm
+* The blocks are five times their sections, not ten. The ratio loses about 3%, but the gates then
+* settle to a few mV within 9 ns of the supply ramp through 500 ohm, which keeps the runs short.
+XCBT P G cap_cmim w=34.6u l=34.6u     ; 1.8 pF
+XRGT VTUNE G VSS rppd w=1u l=1.6u     ; 500 ohm, a shunt loss near 10% of the tank's
 XT ST G VDD varactor_tp
 XP SP G VDD varactor_pp
 
@@ -31,27 +30,39 @@ XCST ST VSS cap_cmim w=50u l=50u
 XCSP SP VSS cap_cmim w=40u l=40u
 
 * WIRE LOADS
-XCWP P VSS cparasitic c=8f                ; leads across both blocks
+XCWP P VSS cparasitic c=6f
 XCWG G VSS cparasitic c=4f
 XCWB GB VSS cparasitic c=3f
 .ends varactor
 
 * SECTIONS
-* Source and drain tied, n-well at VDD. The RF model puts a fixed gate resistance on every instance
-* (divided by m), so a section is built from small cells. Each section is one instance with m, which
-* simulates as fast as one device and shares one mismatch draw, harmless inside a section.
-* Band section at L = 0.30 um in cells of 4 fingers (1 um x 0.30 um, 150 fF inverted at 32 GHz, Q 3.6,
-* 46 fF depleted at 40 GHz, tt). Cells of 8 fingers give a port ratio only 0.01 higher at Q 2.7.
+* Cells of 8 fingers (1 um x 0.25 um), source and drain tied. The RF model puts a fixed gate
+* resistance on every device, so larger cells lose Q. L = 0.25 um gives a raw inverted-to-depleted
+* ratio near 3.1 at an inverted Q of 4.1 (29 GHz, tt). Cells of 4 fingers keep Q 5.7 but double
+* the device count, and the whole VCO then runs 40% slower for about 0.5 dB more output.
 .subckt varactor_band S G VDD
-XM S G S VDD sg13_lv_pmos w=4u l=0.30u ng=4 m=8 as=1.06p ad=0.76p ps=8.12u pd=5.52u rfmode=1
+XM1 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM2 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM3 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM4 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
 .ends varactor_band
 
-* Tuning sections at L = 0.25 um in cells of 8 fingers (1 um x 0.25 um), raw ratio near 3.1 at an
-* inverted Q of 4.1 (29 GHz, tt)
 .subckt varactor_tp S G VDD
-XM S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 m=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM1 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM2 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM3 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM4 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM5 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM6 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM7 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM8 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
 .ends varactor_tp
 
 .subckt varactor_pp S G VDD
-XM S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 m=6 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM1 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM2 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM3 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM4 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM5 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM6 S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
 .ends varactor_pp

@@ -6,19 +6,26 @@ All figures are from the schematic. The port figures come from the port bench (`
 
 ## The port today
 
-Each port carries one core half from each neighbouring core and a varactor bank of three sections, each behind a cap_cmim DC block of ten times its own capacitance:
+Each port carries one core half from each neighbouring core and a varactor bank of three sections behind cap_cmim DC blocks:
 
-- a band section of 32 fingers at L = 0.30 um (eight cells of 4 x 1 um), inverted in triple-push and depleted in push-push, with its own 1.5 pF block and its gate at VSS through 500 ohm;
-- a triple-push tuning section of 64 fingers at 0.25 um on VT_TP, parked depleted in push-push;
-- a push-push tuning section of 48 fingers at 0.25 um on VT_PP, parked inverted in triple-push.
+- a band section of 32 fingers (four cells of 8 x 1 um by 0.25 um), inverted in triple-push and depleted in push-push, with its own block and its gate at VSS;
+- a triple-push tuning section of 64 fingers on VT_TP, parked depleted in push-push;
+- a push-push tuning section of 48 fingers on VT_PP, parked inverted in triple-push.
 
-The tuning sections share one gate node behind a 4.0 pF block, fed from VTUNE through 250 ohm. Each section is one kit instance with m, which simulates as one device. The port figures of this bank and of the one before it are in the section on the combined attempt below.
+Port bench, tt, per port (capacitance in fF, conductance in mS, tuning sections measured alone at their gate):
 
-The cores put about 120 fF on every port in both modes. In triple-push that is two on-state halves. In push-push core A alone adds 87 fF at 40 GHz, because the apparent capacitance of an on-state pair rises with frequency, and the off halves of core C add another 30 fF. A fixed capacitance that is the same in both modes pulls the ratio towards 1, and here it is about a fifth of the triple-push total.
+| Part | Triple-push, VTUNE 0 (32 GHz) | Push-push, VTUNE 0.5 V (40 GHz) |
+|---|---|---|
+| Whole tri_core | 554 | 292 |
+| Cores | 125, -61 mS | 117, -62 mS (core A 87, cores B and C off 30) |
+| Varactor bank through its blocks | 429, 23.9 mS | 175, 10.1 mS |
+| Band section alone | 124 (Q 3.7) | 41 (Q 6.1) |
+
+The cores put about 120 fF on every port in both modes. In triple-push that is two on-state halves. In push-push core A alone adds 87 fF at 40 GHz, because the apparent capacitance of an on-state pair rises with frequency, and the off halves of core C add another 30 fF. A fixed capacitance that is the same in both modes pulls the ratio towards 1, and here it is a quarter of the triple-push total.
 
 ## Length and size of the band section
 
-This table was made on the earlier bank (band section at 0.25 um in 8-finger cells, blocks of five times their sections, 500 ohm gate feeds). The model keeps the cores, the tuning sections, the wiring and the clover Q of 12 as the port bench measured them, replaces the band section by one of another length and size with a block of ten times its inverted capacitance, and places the clover so that the tt push-push bottom sits at 77 GHz. The margin is the cores' negative conductance over the port loss in triple-push at VTUNE 0, where the loss is largest. The tail current is what the cores would need for a margin of 2 at slow_cold, scaled linearly from 5.4 mA, and the power is that of triple-push at tt with the buffer and the bias block.
+The model keeps the cores, the tuning sections, the wiring and the clover Q of 12 as the port bench measured them, replaces the band section by one of another length and size with a block of ten times its inverted capacitance, and places the clover so that the tt push-push bottom sits at 77 GHz. The margin is the cores' negative conductance over the port loss in triple-push at VTUNE 0, where the loss is largest. The tail current is what the cores would need for a margin of 2 at slow_cold, scaled linearly from 5.4 mA, and the power is that of triple-push at tt with the buffer and the bias block.
 
 | Band L (um) | Fingers | C ratio, tt | Overlap tt / slow_cold / fast_hot (%) | Tank Q, tp, tt | Margin tt / slow_cold | Tail for 2x (mA) | Triple-push power (mW) | Leeson tp / pp (dBc/Hz) |
 |---|---|---|---|---|---|---|---|---|
@@ -38,7 +45,7 @@ The full set, including 0.35 um and 0.45 um at 32 fingers, is in tables/tradeoff
 ## What the table shows
 
 - The ratio of 2.30 lies between L = 0.30 um and 0.35 um with 128 band fingers (2.28 and 2.39 at tt). The tank Q is then 2.3 to 1.9, and the cores would need 13.0 to 16.0 mA per HBT and 102 to 123 mW in triple-push, against the specification's 60 mW.
-- Within 60 mW the best point is the earlier bank (0.25 um, 32 fingers), with an overlap of -9.8% at tt (the signoff run's transient bands give -10.7%). The next step (0.30 um, 32 fingers) gains 1.7% of overlap for 5 mW and lands at 62 mW.
+- Within 60 mW the best point is the present one (0.25 um, 32 fingers), with an overlap of -9.8% at tt (the signoff run's transient bands give -10.7%). The next step (0.30 um, 32 fingers) gains 1.7% of overlap for 5 mW and lands at 62 mW.
 - The linear current scaling is optimistic, because a larger core adds its own capacitance in both modes, about 2 fF per mS of negative conductance. The cost of every row above 60 mW is therefore higher still.
 - The phase-noise estimate stays near -103 to -106 dBc/Hz over the whole table. It does not decide the choice.
 
@@ -46,7 +53,7 @@ The table led us to keep 0.25 um and 32 fingers at first. With an overlap out of
 
 ## Combined attempt
 
-The fourth attempt is one design change on the bank and on the bias block. The bank part is:
+The fourth attempt was one design change on the bank and on the bias block. Neither half is kept, because each fails a row that the present design meets (below), so the port today is the one described above. The bank part was:
 
 - DC blocks of ten times their sections (1.5 pF on the band section, 4.0 pF on the tuning gate node) instead of about five times;
 - a band section at L = 0.30 um, 32 fingers, in cells of 4 fingers instead of 8;
@@ -94,7 +101,7 @@ The settled window opens at 12 ns in every run. With the 500 ohm feed the gates 
 
 Triple-push output at VTUNE 0 falls to -23.4 dBm at tt, against the specification's -20 dBm, because the margin falls from 1.85 to 1.48 (port amplitude 0.21 V against 0.25 V). The triple-push power is unchanged at 47 mW. The larger blocks and the faster feed cost 0.32 of the 0.37 of margin lost at tt, so the triple-push output needs more core current whatever band section is used. With one instance per section the whole VCO runs at 4.9 s per simulated ns in triple-push and 5.6 s in push-push, against 10.0 and 10.8 s before (two runs at once on the same machine).
 
-The bias-side levers of this attempt (a lower push-push base level and core A's push-push current) act only in push-push. Their figures are added after they are merged.
+The bias half of the attempt set core A's bases in push-push to a replica Vbe plus a fixed margin, about 0.13 V below the former level at tt rather than 0.25 V, because core A's tail needs that much emitter level to stay in saturation, and ran core A at half its tail current in push-push (port bench at tt: -45.2 mS and 80.5 fF for core A, 2.3 to 4.5 times the push-push port loss). It came with one tail line and one base line for all three cores in triple-push. In single whole-VCO runs on the former bank, push-push at tt and fast_hot (VTUNE 0.5 V) never settled, because its amplitude grew, collapsed and restarted every 3.5 to 4.5 ns, and triple-push output at slow_cold VTUNE 0 was -25.5 dBm. No push-push band edge could be measured with it, so the combined overlap was not measured. The bank half alone gave -6.5% at tt.
 
 ### What the kit allows within 60 mW
 
