@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work and once after the first whole circuit, by reading and hand calculation. The table keeps each finding with its severity, the fix taken in the design, and the run or test that covers it. Rows 1 to 8 are the first review of the plan, rows 9 to 12 the second, and rows 13 to 22 the review after the first whole circuit. Runs are the sign-off benches in signoff/clover_vco.toml unless another file is named.
+The plan was reviewed twice before design work and once after the first whole circuit, by reading and hand calculation. The table keeps each finding with its severity, the fix taken in the design, and the run or test that covers it. Rows 1 to 8 are the first review of the plan, rows 9 to 12 the second, rows 13 to 22 the review after the first whole circuit, and rows 23 to 31 the review after the circuit at full strength. Runs are the sign-off benches in signoff/clover_vco.toml unless another file is named.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,48 @@ The plan was reviewed twice before design work and once after the first whole ci
      - moderate
      - Feeds of 500 ohm and blocks of five times their sections, and start-up judged on the envelope.
      - gate_settle_ns of every run
+   * - 23
+     - The core tails run in triode at slow_cold, and HOLD feeds the on emitters, so triple-push output is -24.2 dBm at VTUNE 0 there.
+     - serious
+     - Not fixed. The bias bench prints every tail's Vds margin (-0.106 V at slow_cold, -0.029 V at tt). A block with four times the tail fingers and HOLD only on the off cores reached 0 V of margin but lost triple-push output and push-push, so it is not kept (doc/failures.md, Tails in triode at slow_cold).
+     - pout_tp row at slow_cold, margin lines of benches/bias.sp, tail_headroom in signoff/pending
+   * - 24
+     - Triple-push is unbalanced with no mismatch, because core A's tail and base come from loops of their own that cores B and C copy.
+     - serious
+     - Not fixed. One tail line and one base line for all three cores gave 0.04 to 0.13 degrees and 33 to 35 dBc in single runs, but broke push-push, so it is not kept.
+     - phase error and rejection of every triple-push vco run, tp_symmetry in signoff/pending
+   * - 25
+     - The bench supply is an ideal RF ground, and the macro has no decoupling.
+     - serious
+     - 1 nH and 0.1 ohm of lead in benches/clover_bench.inc, and about 25 pF of cap_cmim with 6 ohm of rsil damping in cells/clover_vco.sp.
+     - every vco and rejection run, startup_step row
+   * - 26
+     - An open MODE pin is held only by a keeper that needs the pin already low, and its bench case has no pad capacitance.
+     - serious
+     - An always-on pull-down of about 2 uA beside the keeper. The open-pin case of the bias bench carries the kit's bondpad and ESD diodes and 80 fF to VDD, because the kit's bondpad model holds no capacitance.
+     - mode_open_v of benches/bias.sp at every corner
+   * - 27
+     - The bias current is reported without HOLD and the base currents.
+     - moderate
+     - The bias bench prints the block's own supply current with HOLD and base currents apart (iblock, ihold, ibase).
+     - benches/bias.sp
+   * - 28
+     - Feedback loops of the bias block have no stability figure.
+     - serious
+     - benches/loops.py breaks each loop at one gate node (both tail loops, HOLD, both level amplifiers) and combines voltage and current injection into the return ratio, in both modes.
+     - stability row at every corner, tests/test_loops.py
+   * - 29
+     - The 3 ns bias target drove the size of the bias block.
+     - moderate
+     - The target is retired, and the start-up rows judge the block. The block was not simplified in this round, because the simpler block above is not kept.
+     - startup rows
+   * - 30
+     - The band ratio was attacked one lever at a time.
+     - serious
+     - One combined attempt, recorded with the port bench before and after. Its bank half gave -6.5% at tt and cost 5 dB of triple-push output, and its bias half broke push-push, so neither is kept.
+     - doc/band_ratio.md, overlap and main_typical rows
+   * - 31
+     - The measurement code accepted a value cut inside its exponent, and the settled check read only about two thirds of the movement across the window.
+     - moderate
+     - Only ngspice's number format is read, with one mantissa length a file. The settled check takes the larger of a line fitted over the whole window and the spread of its piece means.
+     - tests/test_meas_reader.py, tests/test_wave_figures.py

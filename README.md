@@ -18,28 +18,29 @@ bias: IREF, MODE -> tails, bases, HOLD, VBAND, VT_TP, VT_PP, buffer
 
 ## Results
 
-Every figure is from the schematic (transistor level, kit models, estimated wire loads, lumped clover, trap and bias-T) and from one run of `signoff run signoff/clover_vco.toml`, the one that the test command makes in a fresh clone of the committed circuit: the vco bench at each corner and the rejection bench over ten mismatch samples at tt. The report of a run is build/signoff/clover_vco/report.json.
+Every figure is from the schematic (transistor level, kit models, estimated wire loads, lumped clover, trap and bias-T, 1 nH supply lead) and from the `signoff run signoff/clover_vco.toml` that CI made on a clean clone of commit 3ba087e: the vco bench at each corner, the rejection bench over ten mismatch samples at tt and the loops bench at each corner. The report of a run is build/signoff/clover_vco/report.json.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Triple-push output band | | 92.3 to 101.7 GHz | 91.6 to 103.4 GHz | 93.0 to 101.0 GHz | |
-| Push-push output band | | 77.2 to 83.3 GHz | 76.4 to 82.1 GHz | 78.6 to 84.8 GHz | |
+| Triple-push output band | | 92.3 to 101.7 GHz | 91.5 to 103.4 GHz | 93.0 to 101.0 GHz | |
+| Push-push output band | | 77.1 to 83.1 GHz | from 76.3 GHz, top not settled | 78.5 to 84.6 GHz | |
 | Tuning range, triple-push | at least 7% | 9.7% | 12.1% | 8.3% | met |
-| Tuning range, push-push | at least 7% | 7.7% | 7.2% | 7.6% | met |
-| Band overlap | at least 1% | -10.7% | -11.6% | -9.6% | pending |
+| Tuning range, push-push | at least 7% | 7.5% | no value | 7.4% | pending |
+| Band overlap | at least 1% | -11.0% | no value | -10.0% | pending |
 | Combined range | at least 13% at tt | 9.7% | | | pending |
-| Lowest and highest output | 75 to 110 GHz | 77.2 / 101.7 GHz | 76.4 / 103.4 GHz | 78.6 / 101.0 GHz | met |
-| Output, push-push, lowest in band | at least -20 dBm | -15.0 dBm | -15.3 dBm | -15.2 dBm | met |
+| Lowest and highest output | 75 to 110 GHz | 77.1 / 101.7 GHz | no value | 78.5 / 101.0 GHz | pending |
+| Output, push-push, lowest in band | at least -20 dBm | -15.1 dBm | no value | -15.4 dBm | pending |
 | Output, triple-push, lowest in band | at least -20 dBm | -18.4 dBm | -24.2 dBm | -15.9 dBm | pending |
-| Rejection, push-push, ten samples | at least 15 dBc | 24.7 to 25.6 dBc | | | met |
-| Rejection, triple-push, ten samples | at least 15 dBc | 17.7 to 34.4 dBc | | | met |
-| Start-up after the supply ramp | at most 10 ns | 4.9 ns | 6.4 ns | 4.4 ns | met |
-| Start-up after a MODE step | at most 10 ns | 5.5 ns | 4.1 ns | 5.3 ns | met |
+| Rejection, push-push, ten samples | at least 15 dBc | 24.1 to 25.7 dBc | | | met |
+| Rejection, triple-push, ten samples | at least 15 dBc | 17.1 to 30.2 dBc | | | met |
+| Start-up after the supply ramp | at most 10 ns | 5.0 ns | no value | 4.6 ns | pending |
+| Start-up after a MODE step | at most 10 ns | 5.6 ns | 4.4 ns | 5.5 ns | met |
 | DC power, triple-push | at most 60 mW at tt | 48.2 mW | | | met |
-| Peak collector-emitter voltage | at most 1.6 V at fast_hot | 1.44 V | 1.40 V | 1.52 V | met |
+| Peak collector-emitter voltage | at most 1.6 V at fast_hot | 1.49 V | 1.39 V | 1.55 V | met |
+| Phase margin of the bias loops | at least 45 degrees | 59.1 | 58.2 | 48.7 | met |
 | Phase noise, model rows | | | | | not built |
 
-At tt band centre the output is -13.9 dBm in push-push and -16.8 dBm in triple-push, with the triple-push ports 1.8 degrees off their 120-degree spacing. Over the ten mismatch samples the triple-push ports sit 0.6 to 6.9 degrees off, with a port amplitude spread of 1.3% to 10.1%. The bands do not overlap. The trade-off note (doc/band_ratio.md) shows why no band section closes the ratio within the 60 mW limit. Triple-push output at slow_cold and VTUNE 0 falls to -24.2 dBm, where the core margin is 1.6. The bias block draws 0.94 mA at tt (bias bench), and some of its lines still settle later than 3 ns after the ramp or 2 ns after a MODE edge. signoff/pending lists every row and part that is not met or not built, with its figure and reason.
+At slow_cold the push-push run at VTUNE 0.5 V is not settled in its window (its second harmonic moves 1.03% against 1%), so the vco bench gives no push-push band and no ramp start-up there, and the rows that need them have no value. At tt band centre the output is -13.9 dBm in push-push and -16.8 dBm in triple-push, with the triple-push ports 1.8 degrees off their 120-degree spacing (3.3 degrees at fast_hot). The bands do not overlap, and the trade-off note (doc/band_ratio.md) records four attempts, the last a combined one that is not kept. Triple-push output at slow_cold and VTUNE 0 falls to -24.2 dBm, because the core tails run in triode there (bias bench). The bias block draws 0.94 mA at tt in triple-push (bias bench). The crossed corners are in doc/crossings.md. signoff/pending lists every row and part that is not met or not built, with its figure and reason.
 
 ## Pins
 
@@ -57,13 +58,14 @@ At tt band centre the output is -13.9 dBm in push-push and -16.8 dBm in triple-p
 |---|---|
 | cells/ | core, varactor, bias, buffer, tri_core and the top cell clover_vco |
 | passives/ | lumped clover inductor, CN trap and bias-T models |
-| benches/ | vco and rejection decks with their post scripts and shared include, the port bench, the bias bench |
+| benches/ | vco and rejection decks with their post scripts and shared include, the loop-gain bench, the port bench, the bias bench |
 | clovermeas/ | measurement code (run table, harmonics, frequency, envelope, start-up, settled window, port spacing, band figures) |
 | scripts/tables.py | npn13G2 and varactor device tables (`make tables`) |
 | scripts/tradeoff.py | band-section trade-off from the port bench (`make tradeoff`) |
+| scripts/crossings.py | block benches at the crossed corners (`make crossings`), table in build/crossings/summary.md |
 | tables/ | generated device and trade-off tables |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | trade-off note, design review table, design failures |
+| doc/ | trade-off note, crossed-corner results, design review table, design failures |
 
 ## Testbenches
 
@@ -71,8 +73,10 @@ At tt band centre the output is -13.9 dBm in push-push and -16.8 dBm in triple-p
 |---|---|---|
 | vco | `signoff run`, `make vco` (tt) | both modes from a supply ramp at VTUNE 0, 0.25 and 0.5 V, both MODE steps (each step run carries the 0.25 V ramp run of its first mode), every vco row |
 | rejection | `signoff run` | both modes at VTUNE 0.25 V over ten mismatch samples |
+| loops | `signoff run` | return ratio of each bias loop (tail A, tail B and C, HOLD, both tuning levels) broken at one gate node, both modes, phase margin and unity-gain frequency |
 | port | `make port` (three corners) | capacitance and conductance per port and per part in each mode's port pattern |
-| bias | `make bias CORNER=tt` (or slow_cold, fast_hot) | settling of every bias output after the ramp and MODE edges, tail currents, open MODE pin, missing IREF |
+| bias | `make bias CORNER=tt` (or slow_cold, fast_hot) | settling of every bias output after the ramp and MODE edges, tail currents and Vds margins, supply current of the block with HOLD and base currents apart, open MODE pin with pad and ESD, missing IREF |
+| crossings | `make crossings` | bias, port and rejection benches (no mismatch) at five crossed corners, outside CI |
 
 ## Use
 
@@ -81,6 +85,8 @@ Set-up and the main job (the whole VCO at tt):
 ```
 make setup vco
 ```
+
+It prints every tt figure and then ends with make's 'Error 1', because `signoff sim` exits non-zero while any row it prints misses. At tt those rows are overlap and combined_pct (the bands are apart), which signoff/pending lists.
 
 Set-up and the tests, as CI runs them:
 
