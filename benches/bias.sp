@@ -38,7 +38,7 @@ CPAD MODE VDD 80f
 VT VT 0 {vtune}
 RT VT VTUNE 50
 
-XBIAS IREF MODE VDDB 0 BIAS_AO BIAS_BCO TAIL_A TAIL_BC HOLDO VBAND VT_TP VT_PP BUFB bias
+XBIAS IREF MODE VDDB 0 BIAS_AO BIAS_BCO TAIL_A TAIL_BC HOLDO EA VBAND VT_TP VT_PP BUFB bias
 
 * OUTPUT CURRENTS
 VIBA BIAS_AO BIAS_A 0
@@ -61,8 +61,8 @@ XRH HOLD E VSS rppd w=0.5u l=1.95u
 XCWB B VSS cparasitic c=4f
 XCWE E VSS cparasitic c=8f
 .ends half
-XA1 TAIL_A BIAS_A HOLD VDD 0 half
-XA2 TAIL_A BIAS_A HOLD VDD 0 half
+XA1 TAIL_A BIAS_A EA VDD 0 half
+XA2 TAIL_A BIAS_A EA VDD 0 half
 XB1 TAIL_BC BIAS_BC HOLD VDD 0 half
 XB2 TAIL_BC BIAS_BC HOLD VDD 0 half
 XC1 TAIL_BC BIAS_BC HOLD VDD 0 half
@@ -109,6 +109,7 @@ XW3 BUFB 0 cparasitic c=10f
 XW4 BIAS_A 0 cparasitic c=8f
 XW5 BIAS_BC 0 cparasitic c=15f
 XW6 HOLD 0 cparasitic c=15f
+XW11 EA 0 cparasitic c=5f
 XW7 VBAND 0 cparasitic c=15f
 XW8 VT_TP 0 cparasitic c=15f
 XW9 VT_PP 0 cparasitic c=15f

@@ -8,13 +8,13 @@ import sys
 import numpy as np
 
 # LOOPS
-# name, instance, terminal position after the instance name, and the net it breaks from the driver
+# name, instance, terminal position after the instance name, the net it breaks from the driver,
+# and the modes in which the loop is closed (HOLD is off in triple-push)
 LOOPS = [
-    ("tail_a", "XPOA", 2, "IREF"),
-    ("tail_bc", "XPOB", 2, "EB"),
-    ("hold", "XPH2", 2, "XH"),
-    ("vt_tp", "XNBT", 2, "VT_TP"),
-    ("vt_pp", "XNBP", 2, "VT_PP"),
+    ("tail", "XMRA", 2, "TAIL_A", ("tp", "pp")),
+    ("hold", "XPH2", 2, "XH", ("pp",)),
+    ("vt_tp", "XNBT", 2, "VT_TP", ("tp", "pp")),
+    ("vt_pp", "XNBP", 2, "VT_PP", ("tp", "pp")),
 ]
 
 MODES = {"tp": 1, "pp": 0}
@@ -118,7 +118,7 @@ def margins(freq, ratio):
 
 
 def run(root, folder, loop, mode):
-    name, instance, position, net = loop
+    name, instance, position, net, _ = loop
     cells = open(os.environ["SIGNOFF_NETLIST"]).read()
     run_dir = os.path.join(folder, f"{name}_{mode}")
     os.makedirs(run_dir, exist_ok=True)
@@ -147,7 +147,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     worst, failed = None, False
     for loop in LOOPS:
-        for mode in MODES:
+        for mode in loop[4]:
             try:
                 found = run(root, folder, loop, mode)
             except (LoopError, OSError, ValueError) as error:

@@ -9,6 +9,8 @@ Port admittance of the tri_core and its parts in each mode's port pattern
 
 * INPUTS OF ONE BIAS BLOCK
 * every group below gets its own bias block, so no AC current passes between groups
+* A group without core A gets a core A with its collectors on VDD, because the tail loop reads
+* the core A emitter level at EA.
 .subckt feed IREF MODE VDD
 VM MODEIN 0 {mode*vdd}
 RM MODEIN MODE 1k
@@ -33,8 +35,8 @@ VC1 c1 vdd dc 0 ac 1
 VC2 c2 vdd dc 0 ac {amp2} {phase2}
 VC3 c3 vdd dc 0 ac {amp3} {phase3}
 XFC irefc modec vdd feed
-XBC irefc modec vdd 0 biasac biasbcc tailac tailbcc holdc vbandc vttpc vtppc bufbc bias
-XCA c1 c2 biasac tailac holdc 0 core
+XBC irefc modec vdd 0 biasac biasbcc tailac tailbcc holdc eac vbandc vttpc vtppc bufbc bias
+XCA c1 c2 biasac tailac eac 0 core
 XCB c2 c3 biasbcc tailbcc holdc 0 core
 XCC c3 c1 biasbcc tailbcc holdc 0 core
 
@@ -42,20 +44,22 @@ XCC c3 c1 biasbcc tailbcc holdc 0 core
 VA1 a1 vdd dc 0 ac 1
 VA2 a2 vdd dc 0 ac {amp2} {phase2}
 XFA irefa modea vdd feed
-XBA irefa modea vdd 0 biasaa biasbca tailaa tailbca holda vbanda vttpa vtppa bufba bias
-XAA a1 a2 biasaa tailaa holda 0 core
+XBA irefa modea vdd 0 biasaa biasbca tailaa tailbca holda eaa vbanda vttpa vtppa bufba bias
+XAA a1 a2 biasaa tailaa eaa 0 core
 VO1 o1 vdd dc 0 ac 1
 VO2 o2 vdd dc 0 ac {amp2} {phase2}
 VO3 o3 vdd dc 0 ac {amp3} {phase3}
 XFO irefo modeo vdd feed
-XBO irefo modeo vdd 0 biasao biasbco tailao tailbco holdo vbando vttpo vtppo bufbo bias
+XBO irefo modeo vdd 0 biasao biasbco tailao tailbco holdo eao vbando vttpo vtppo bufbo bias
 XOB o2 o3 biasbco tailbco holdo 0 core
 XOC o3 o1 biasbco tailbco holdo 0 core
+XOA vdd vdd biasao tailao eao 0 core
 
 * VARACTORS ALONE
 VV1 w1 vdd dc 0 ac 1
 XFV irefv modev vdd feed
-XBV irefv modev vdd 0 biasav biasbcv tailav tailbcv holdv vbandv vttpv vtppv bufbv bias
+XBV irefv modev vdd 0 biasav biasbcv tailav tailbcv holdv eav vbandv vttpv vtppv bufbv bias
+XVA vdd vdd biasav tailav eav 0 core
 XV1 w1 vtune vbandv vttpv vtppv vdd 0 varactor
 
 * VARACTOR SECTIONS ALONE

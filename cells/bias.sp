@@ -1,5 +1,5 @@
 * Bias block: core and buffer tails, base bias, HOLD, VBAND and tuning levels from IREF and MODE
-.subckt bias IREF MODE VDD VSS BIAS_A BIAS_BC TAIL_A TAIL_BC HOLD VBAND VT_TP VT_PP BUFB offset_tp=0.3 offset_pp=0.3
+.subckt bias IREF MODE VDD VSS BIAS_A BIAS_BC TAIL_A TAIL_BC HOLD EA VBAND VT_TP VT_PP BUFB offset_tp=0.3 offset_pp=0.3
 
 * MIRROR RAIL
 * The reference mirrors return through XRM, so about 0.6 mA drops the base level 70 mV below VDD.
@@ -23,8 +23,8 @@ XPI3 MODEB MODEI VDD VDD sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34
 
 * TAIL_A LOOP
 * The first cut mirrored IREF into a diode on the tail gate line, so 100 uA alone slewed the
-* line and its 0.5 pF hold cap (6.5 ns). Here a loop drives the line from VDD through XPOA
-* (up to about 0.8 mA) and the reference current only sets the balance point.
+* line and its hold cap (6.5 ns). Here a loop drives the line from VDD through XPOA and the
+* reference current only sets the balance point.
 * XMRA is one unit finger of the tail, and cascode XNQA holds its drain at the core emitter level
 * (see CASCODE LEVEL).
 * IREF is sunk directly at the comparison node: XPMA returns 0.6 of the XMRA current, and XPEA
@@ -38,65 +38,34 @@ XPOA TAIL_A IREF VDD VDD sg13_lv_pmos w=8u l=0.2u ng=4 as=2.12p ad=1.52p ps=14.1
 XNPA TAIL_A TAIL_A VSS VSS sg13_lv_nmos w=1.8u l=0.3u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u ; pull-down, takes back an overshoot
 XRBUF TAIL_A BUFB VSS rppd w=0.5u l=1.67u
 
-* TAIL_BC LOOP
-* Same loop with its reference taken from TAIL_A: XMSB is a unit finger on TAIL_A with the same
-* drain level, so XMRB, and with it every core B and C tail, copies the core A tail current.
-* After the supply ramp XMSB conducts only once TAIL_A is most of the way up, so XPOC lends
-* TAIL_BC a share of the TAIL_A drive from the start. At DC it carries about a quarter of the
-* XPOA current (7 to 14 uA), which XPOB gives up, and XPMB is sized with that in.
-* XNXB empties TAIL_BC within about 0.5 ns of a falling MODE edge. A slower pull-down left the
-* tails on after the bases had dropped, so they pulled the B and C emitters to about 30 mV and
-* HOLD sagged for 3.5 ns at slow_cold while it recharged them.
-XMSB XS TAIL_A NS VSS sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XNSS NS MODEI VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u ; off in push-push, wide for a 1 mV drop
-XNQS EB VC XS VSS sg13_lv_nmos w=16u l=0.3u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-XMRB XB TAIL_BC VSS VSS sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XNQB YB VC XB VSS sg13_lv_nmos w=16u l=0.3u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
-XPDB YB YB VDDM VDDM sg13_lv_pmos w=30u l=0.3u ng=15 as=6p ad=6p ps=38u pd=38u
-XPMB EB YB VDDM VDDM sg13_lv_pmos w=29.2u l=0.3u ng=14 as=6.17p ad=5.56p ps=39.4u pd=34.6u
-XPEB EB EB VDD VDD sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPOB TAIL_BC EB VDD VDD sg13_lv_pmos w=8u l=0.2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-XNPB TAIL_BC TAIL_BC VSS VSS sg13_lv_nmos w=1.2u l=0.3u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XPOC TAIL_BC IREF DF VDD sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; a quarter of XPOA
-XPXB EB MODEI VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XNXB TAIL_BC MODEB VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u ; cuts the tails before the bases fall
+* drive for cores B and C
+* In triple-push the line carries three times the core A tails, so XPOB and XNPB add twice the
+* XPOA drive and pull-down and the loop keeps the same bandwidth in both modes. With the XPOA
+* drive alone the line took about 2.5 ns to settle in triple-push, and at slow_cold the cores
+* were still 1.5% off their final amplitude 12 ns after the ramp.
+XPSB SB MODEB VDD VDD sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+XPOB TAIL_A IREF SB VDD sg13_lv_pmos w=16u l=0.2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+XNPB TAIL_A TAIL_A NB VSS sg13_lv_nmos w=3.6u l=0.3u ng=2 as=1.22p ad=0.68p ps=8.56u pd=4.28u
+XNSB NB MODEI VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* EB CLAMP
-* XQEB and XREB catch EB while the loop slews up, which bounds the XPOB drive and with it the
-* TAIL_BC overshoot after a rising MODE edge. At DC EB sits 0.4 to 0.6 V below VDD and the clamp
-* carries no current. XREB sets how hard it catches: a lower value slows TAIL_BC after the ramp
-* and a higher one after a rising MODE edge, both most at fast_hot.
-XQEB VDD VDD QE VSS npn13G2 Nx=1
-XREB QE EB VSS rppd w=1u l=17.5u
+* TAIL_BC SWITCH
+* Cores B and C take the core A tail line itself in triple-push, so all six tails sit on one gate
+* level. The switches are wide because at slow_cold the line sits near 0.6 V, where both run
+* close to threshold. At a fifth of this width TAIL_BC still trailed TAIL_A by 60 mV 4 ns after
+* the ramp, and core A started alone in a standing pattern that took 10 ns to turn into the
+* triple-push one. XNXB empties TAIL_BC within about 0.5 ns of a falling MODE edge.
+XNTG TAIL_A MODEI TAIL_BC VSS sg13_lv_nmos w=100u l=0.13u ng=20 as=20.5p ad=19p ps=118.2u pd=107.6u
+XPTG TAIL_A MODEB TAIL_BC VDD sg13_lv_pmos w=200u l=0.13u ng=40 as=39.5p ad=38p ps=225.8u pd=215.2u
+XNXB TAIL_BC MODEB VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 
 * CASCODE LEVEL
-* XQLV runs at about 30 uA, and XRLV (about 155 mV) puts XL about 75 mV above the DC core
-* emitters at tt, so XL tracks them at every corner (0.15 to 0.40 V).
-* XNLV stacks one Vgs on XL at the cascode current density, so the cascodes put XA, XS and XB at XL.
-* Every HBT in the block has its collector on VDD with its base, so none can saturate. Replicas
-* with their collectors on the mirror diodes ran up to 0.65 V of forward base-collector bias while
-* the loops slewed, and some mismatch runs stopped there with 'timestep too small'.
-* XRLC rather than a copy of the YA mirror feeds XNLV, so VC is up before any finger conducts.
-* With the present cores the finger drains sit about 60 mV above the emitters at DC, and near the
-* 0.28 to 0.30 V that they ride at while the cores oscillate (tt). A level centred on the DC
-* emitters, tried with a rebalanced TAIL_BC loop, raised the triple-push supply current by 4 mA
-* and put the ports 11 degrees off 120.
-XQLV VDD VDD QL VSS npn13G2 Nx=1
-XRLV QL XL VSS rppd w=0.5u l=10.5u
-XMLV XL TAIL_A VSS VSS sg13_lv_nmos w=1.88u l=0.3u ng=1 as=0.64p ad=0.64p ps=4.44u pd=4.44u ; XQLV and XNLV currents
-XNLV VC VC XL VSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one cascode finger
+* EA is the mean of the core A emitters through their 1 kohm HOLD resistors, which carry no other
+* current. XNLV stacks one Vgs on it at the cascode current density, so the cascode holds the
+* replica finger drain at the emitter level and the tails copy the replica whether or not they
+* are in saturation. XMLV returns the XNLV current, so EA carries only their difference.
+XMLV EA TAIL_A VSS VSS sg13_lv_nmos w=0.7u l=0.3u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
+XNLV VC VC EA VSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one cascode finger
 XRLC VDD VC VSS rppd w=0.5u l=38u ; about 21 uA
-
-* TAIL_BC FOLLOWER
-* XNFO follows TAIL_A one replica Vgs down, so it lifts TAIL_BC to about 0.4 V within 0.5 ns of
-* a MODE edge, and the loop trims the rest. At a quarter of the XNFR width it carries a quarter
-* of the XPFR current (about 5 uA at tt) once TAIL_BC reaches TAIL_A. At slow_cold VQ sits at
-* VDDM and the follower carries almost nothing at DC. Its drain switch keeps the gate bias
-* settled during push-push.
-XPFR VQ YA VDDM VDDM sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XNFR VQ VQ TAIL_A VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=5.44p ad=3.04p ps=34.72u pd=17.52u
-XNFO DF VQ TAIL_BC VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XPFS DF MODEB VDD VDD sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * IREF DETECT
 * XPRF copies XPEA, which conducts as soon as IREF is sunk, so NOREF falls with the supply ramp
@@ -115,9 +84,10 @@ XNCB TAIL_BC NOREF VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 * MODE edge. XPKB supplies it from VDD instead for about 2 ns after the edge, while MBD, a delayed
 * copy of MODEB, is still high. With XPBB on as well the rail then sits up to about 40 mV high,
 * and both lines return to the XRM level when the kick ends.
+* In triple-push XPBB ties BIAS_BC to BIAS_A, so all six bases share one feed.
 XRBA VDDM BIAS_A VSS rppd w=4u l=1.27u
 XCBA BIAS_A VSS cap_cmim w=18u l=18u
-XPBB BIAS_BC MODEB VDDM VDDM sg13_lv_pmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+XPBB BIAS_BC MODEB BIAS_A VDDM sg13_lv_pmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
 XNBB BIAS_BC MODEB VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * BIAS_BC KICK
@@ -134,6 +104,9 @@ XNK2 NK MBD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 XPKB BIAS_BC KB VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 
 * HOLD
+* HOLD serves only the off emitters of cores B and C in push-push. In triple-push XPHX and XNHX
+* switch the driver off and the node floats on the B and C emitters, so it feeds no on emitter.
+* Core A is never off and its HOLD resistors go to EA instead.
 * XNH1 carries a fixed 25 uA, so HOLD follows VGH one XNH1 Vgs down. VGH is the XNH2 Vgs at
 * about 32 uA over 0.31 V in XRH. The pass device XPH2 sources up to about 1 mA into the
 * emitters.
@@ -142,7 +115,10 @@ XPKB BIAS_BC KB VDD VDD sg13_lv_pmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.
 XPH1 XH YA VDDM VDDM sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 XNH1 XH VGH HOLD VSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPH2 HOLD XH VDD VDD sg13_lv_pmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
-XNHS HOLD TAIL_A VSS VSS sg13_lv_nmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=2.08u pd=2.08u ; minimum load, core A emitters draw the rest
+XNHS HOLD TAIL_A HS VSS sg13_lv_nmos w=1.5u l=0.3u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; about 45 uA, more than XNH1 carries, so XPH2 holds the level
+XNHT HS MODEB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPHX XH MODEB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; HOLD off in triple-push
+XNHX VGH MODEI VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPH3 VGH YA VDDM VDDM sg13_lv_pmos w=5.4u l=0.3u ng=3 as=1.13p ad=1.13p ps=6.96u pd=6.96u
 XNH2 VGH VGH HR VSS sg13_lv_nmos w=1.35u l=0.3u ng=1 as=0.46p ad=0.46p ps=3.38u pd=3.38u
 XRH HR VSS VSS rppd w=0.5u l=18.6u
@@ -254,11 +230,6 @@ XPXP VT_PP MODEB VDD VDD sg13_lv_pmos w=80u l=0.13u ng=16 as=16.7p ad=15.2p ps=9
 * WIRE LOADS
 * finger drain, level, clamp and kick nets, about 20 um each, and the VC line to the three cascodes
 XCWXA XA VSS cparasitic c=3f
-XCWXS XS VSS cparasitic c=3f
-XCWXB XB VSS cparasitic c=3f
-XCWQL QL VSS cparasitic c=3f
-XCWXL XL VSS cparasitic c=3f
-XCWQE QE VSS cparasitic c=3f
 XCWVC VC VSS cparasitic c=6f
 XCWMK MKB VSS cparasitic c=3f
 XCWMD MBD VSS cparasitic c=3f

@@ -2,11 +2,12 @@
 .subckt tri_core P1 P2 P3 VTUNE MODE IREF BUFB VDD VSS
 
 * BIAS
-XBIAS IREF MODE VDD VSS BIAS_A BIAS_BC TAIL_A TAIL_BC HOLD VBAND VT_TP VT_PP BUFB bias
+XBIAS IREF MODE VDD VSS BIAS_A BIAS_BC TAIL_A TAIL_BC HOLD EA VBAND VT_TP VT_PP BUFB bias
 
 * CORES
-* A across P1-P2 runs in both modes, B and C only in triple-push
-XA P1 P2 BIAS_A TAIL_A HOLD VSS core
+* A across P1-P2 runs in both modes, B and C only in triple-push. Core A is never off, so its
+* HOLD resistors go to EA, where the bias block reads the mean emitter level.
+XA P1 P2 BIAS_A TAIL_A EA VSS core
 XB P2 P3 BIAS_BC TAIL_BC HOLD VSS core
 XC P3 P1 BIAS_BC TAIL_BC HOLD VSS core
 
@@ -25,4 +26,5 @@ XCW5 VT_PP VSS cparasitic c=15f
 XCW6 BIAS_A VSS cparasitic c=8f
 XCW7 BIAS_BC VSS cparasitic c=15f
 XCW8 HOLD VSS cparasitic c=15f
+XCW9 EA VSS cparasitic c=5f
 .ends tri_core
