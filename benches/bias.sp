@@ -55,6 +55,8 @@ XQA VDD B E VSS npn13G2 Nx=1
 XQB VDD B E VSS npn13G2 Nx=1
 XQC VDD B E VSS npn13G2 Nx=1
 XQD VDD B E VSS npn13G2 Nx=1
+XQE VDD B E VSS npn13G2 Nx=1
+XQF VDD B E VSS npn13G2 Nx=1
 XRB BIAS B VSS rppd w=0.5u l=2.9u
 XCC B VDD cap_cmim w=20u l=20u
 XRH HOLD E VSS rppd w=0.5u l=1.95u
@@ -91,7 +93,7 @@ XB SB GB SB VDD sg13_lv_pmos w=32u l=0.25u ng=32 as=7.28p ad=6.08p ps=54.56u pd=
 XCBT VDD G cap_cmim w=34.6u l=34.6u
 XRGT VTUNE G VSS rppd w=1u l=1.6u
 XT ST G ST VDD sg13_lv_pmos w=64u l=0.25u ng=64 as=14.56p ad=12.16p ps=109.12u pd=88.32u
-XP SP G SP VDD sg13_lv_pmos w=48u l=0.25u ng=48 as=10.92p ad=9.12p ps=81.84u pd=66.24u
+XP SP G SP VDD sg13_lv_pmos w=56u l=0.25u ng=56 as=12.74p ad=10.64p ps=95.48u pd=77.28u
 .ends ports
 XV1 VBAND VT_TP VT_PP VTUNE VDD 0 ports
 XV2 VBAND VT_TP VT_PP VTUNE VDD 0 ports

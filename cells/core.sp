@@ -2,18 +2,25 @@
 .subckt core PA PB BIAS TAIL HOLD VSS
 
 * SWITCHING PAIR
-* Nx=4 in all at 5.4 mA (1.35 mA per Nx): gm/IC near 16 /V. A larger device at a lower density gives more
-* gm per mA but adds its junction and diffusion capacitance to every port in both modes, which costs band ratio.
-* Each side is four Nx=1 devices, because the kit draws the HBT area mismatch (10%) once per device whatever
-* its size. Four draws halve the port-capacitance spread that tips triple-push off its 120-degree pattern.
+* Nx=6 in all at 5.4 mA. Each side is six Nx=1 devices, because the kit draws the HBT area mismatch (10%)
+* once per device whatever its size, and more draws narrow the port-capacitance spread that tips triple-push
+* off its 120-degree pattern.
+* The side's current peaks near 40 mA, and the kit gives each Nx=1 device about 28.5 ohm of emitter
+* resistance. With four devices the peaks dropped about 0.28 V across it, the pulses flattened and triple-push
+* reached only -19.2 dBm at tt and -23.7 dBm at slow_cold (VTUNE 0), 5 and 8 dB less than with six.
+* Their extra capacitance moves both bands down by about 3%, which the clover's branches take back.
 XQ1A PA B1 E1 VSS npn13G2 Nx=1
 XQ1B PA B1 E1 VSS npn13G2 Nx=1
 XQ1C PA B1 E1 VSS npn13G2 Nx=1
 XQ1D PA B1 E1 VSS npn13G2 Nx=1
+XQ1E PA B1 E1 VSS npn13G2 Nx=1
+XQ1F PA B1 E1 VSS npn13G2 Nx=1
 XQ2A PB B2 E2 VSS npn13G2 Nx=1
 XQ2B PB B2 E2 VSS npn13G2 Nx=1
 XQ2C PB B2 E2 VSS npn13G2 Nx=1
 XQ2D PB B2 E2 VSS npn13G2 Nx=1
+XQ2E PB B2 E2 VSS npn13G2 Nx=1
+XQ2F PB B2 E2 VSS npn13G2 Nx=1
 
 * BASE COUPLING
 * about 600 fF against about 110 fF of on-state base input, a coupling ratio near 0.85. The hard drive

@@ -12,6 +12,8 @@ XB SB GB VDD varactor_band
 * Both on the VTUNE gate node G. The triple-push section tunes on VT_TP and is parked depleted
 * (source-drain at VSS) in push-push. The push-push section tunes on VT_PP and is parked inverted
 * (source-drain at VDD) in triple-push.
+* Seven push-push cells, not six, keep the push-push range at 7.4% at fast_hot with the six-device cores,
+* for about 3% of triple-push frequency.
 * The blocks are five times their sections, not ten. The ratio loses about 3%, but the gates then
 * settle to a few mV within 9 ns of the supply ramp through 500 ohm, which keeps the runs short.
 XCBT P G cap_cmim w=34.6u l=34.6u     ; 1.8 pF
@@ -52,5 +54,5 @@ XM S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 m=8 as=1.82p ad=1.52p ps=13.64u pd=1
 .ends varactor_tp
 
 .subckt varactor_pp S G VDD
-XM S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 m=6 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 m=7 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
 .ends varactor_pp

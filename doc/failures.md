@@ -184,6 +184,28 @@ With 4.0 pF behind the tuning gate node and a 500 ohm feed, the gates came withi
 
 The bias bench gives a Vds margin (Vds less the kit's vdss) of -0.106 V on every core tail at slow_cold in triple-push and -0.029 V at tt, so the tails give 4.28 mA against 5.4 mA at slow_cold. The core emitters sit at about 0.11 V there, and each 5 um finger at 150 uA needs 0.22 V. Four times the fingers at a quarter of the current and a mirror rail 15 mV below VDD in place of 70 mV brought the margin to 0 V at slow_cold, and the kit's vdss did not fall below about 90 mV even in weak inversion. That change came with the bias half above and is not kept. The tail needs more emitter level as well as wider fingers.
 
+The replica finger's drain was held at a level made from an HBT and a resistor, about 75 mV above the DC core emitters at tt, so in triode the tails did not copy the replica. The cascode now holds the replica drain at EA, the mean of the core A emitters through their HOLD resistors, and the tails copy it in triode as well. The bias bench gives 4.86 mA at slow_cold (4.28 mA before) at a margin of -0.092 V, 5.15 mA at tt at +0.007 V and 5.28 mA at fast_hot at +0.110 V. The tails are still in triode at slow_cold, and a mirror rail 56 mV higher, which would lift the emitters by as much, cost 0.6 dB of triple-push output at tt.
+
 ## Second drive on the tail line
 
 A second drive device on the triple-push tail line, three times the loop's own pull-up and pull-down, made the tail loop oscillate at tt and fast_hot with the tails at 3.4 mA. The extra drive moved the loop's dominant pole on the tail line up until it ate the phase margin. It was removed.
+
+With one tail line for all six tails the line carries three times the core A load in triple-push. With the XPOA drive alone the loop settled in about 2.5 ns, and at slow_cold the triple-push amplitude was still creeping 12 ns after the ramp (third harmonic 1.4 to 1.6% across the window, so the run gave no figures). A run with the HBT self-heating switched off drifted as much, so the drift is not thermal. Three times the drive and pull-down in both modes settled it, but in push-push, where the line carries core A alone, the loop kept 41.8 degrees at tt and 38.7 at fast_hot. XPOB and XNPB now add twice the XPOA drive and pull-down only in triple-push, so the loop sees the same drive per load in both modes. The loops bench gives 63.8 to 86.9 degrees for the tail loop at the three corners in both modes.
+
+## Tail line switch slow at slow_cold
+
+Cores B and C take TAIL_A through a transmission gate in triple-push. At slow_cold the line sits near 0.6 V and both switches run close to threshold. With a 20 um NMOS and a 40 um PMOS, TAIL_BC still trailed TAIL_A by 60 mV 4 ns after the ramp. Core A then started alone in its standing pattern, and the triple-push pattern took over only about 10 ns later (third harmonic 8% across the window, ports 3.9 degrees off 120). Five times the width brings TAIL_BC within 20 mV of TAIL_A by 4 ns, and the run settles with the ports within 0.2 degrees.
+
+## HOLD level creeping in push-push
+
+With core A's emitters off HOLD, its only load in push-push was a 18 uA sink, less than the 25 uA that XNH1 is biased at. The pass device XPH2 then turned off and HOLD became a source follower of about 2 kohm into four 2.4 pF emitter caps behind 1 kohm. At slow_cold HOLD rose 6 mV between 8 and 16 ns, and the push-push run at VTUNE 0.5 V moved 1.2% across its window. The sink now draws about 45 uA, so XPH2 carries the difference and holds the level, and the same run moves 0.7%.
+
+## Triple-push output at slow_cold
+
+At slow_cold triple-push reaches -23.7 dBm at VTUNE 0 against -19.2 dBm at tt (scratch runs with one tail line). The ports swing almost as far (0.232 V against 0.243 V at the fundamental), but their third harmonic is 4 dB lower (2.5 mV against 4.0 mV), and so is the third harmonic at CN. Three changes were tried at slow_cold, VTUNE 0:
+
+- 20% more tail current raised the port swing to 0.275 V and the third harmonic at OUT by only 0.4 dB (21.1 mV against 20.2 mV peak), for 6.5 mW more.
+- The CN capacitor at 8 um and at 12 um square, against 10 um, lowered the third harmonic at OUT by 3.0 and 2.7 dB, so CN is tuned near its best there.
+- A mirror rail 56 mV higher (XRM at 0.6 um) gave -23.9 dBm at slow_cold and cost 0.6 dB at tt (-19.8 dBm at VTUNE 0).
+
+More current buys swing, not third harmonic. Each HBT is four Nx=1 devices with about 28.5 ohm of emitter resistance each in the kit model, so the 40 mA peaks of a side drop about 0.28 V across it. We take that as what limits the harmonic content of the current pulses at every corner, most at slow_cold. We have not tried a larger HBT, because its capacitance takes band range from the push-push band, which has 0.4% left at tt.
