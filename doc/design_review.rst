@@ -125,13 +125,13 @@ The plan was reviewed twice before design work and once after the first whole ci
    * - 23
      - The core tails run in triode at slow_cold, and HOLD feeds the on emitters, so triple-push output is -24.2 dBm at VTUNE 0 there.
      - serious
-     - Not fixed. The bias bench prints every tail's Vds margin (-0.106 V at slow_cold, -0.029 V at tt). A block with four times the tail fingers and HOLD only on the off cores reached 0 V of margin but lost triple-push output and push-push, so it is not kept (doc/failures.md, Tails in triode at slow_cold).
-     - pout_tp row at slow_cold, margin lines of benches/bias.sp, tail_headroom in signoff/pending
+     - Partly fixed. HOLD is switched off in triple-push and serves only cores B and C, and the tail replica's drain is held at the core A emitter level, so the tails carry the replica current in triode too (5.02 mA at slow_cold against 4.28 mA before). The output loss itself came from the HBTs' emitter resistance, and six Nx=1 devices a side in place of four give -17.3 dBm at slow_cold (doc/failures.md, Triple-push output at slow_cold). The tails still sit 0.066 V into triode at slow_cold.
+     - pout_tp row at every corner, margin and ihold lines of benches/bias.sp, tail_headroom in signoff/pending
    * - 24
      - Triple-push is unbalanced with no mismatch, because core A's tail and base come from loops of their own that cores B and C copy.
      - serious
-     - Not fixed. One tail line and one base line for all three cores gave 0.04 to 0.13 degrees and 33 to 35 dBc in single runs, but broke push-push, so it is not kept.
-     - phase error and rejection of every triple-push vco run, tp_symmetry in signoff/pending
+     - One tail line and one base line for all three cores in triple-push. Cores B and C take TAIL_A through a wide transmission gate and BIAS_A through the base switch, and the tail loop's drive doubles in triple-push with its load. With no mismatch every triple-push run is within 0.07 degrees of 120 and at least 31.0 dBc at every corner (signoff run of commit 4a0d189).
+     - phase error and rejection of every triple-push vco run, rejection bench
    * - 25
      - The bench supply is an ideal RF ground, and the macro has no decoupling.
      - serious
@@ -150,12 +150,12 @@ The plan was reviewed twice before design work and once after the first whole ci
    * - 28
      - Feedback loops of the bias block have no stability figure.
      - serious
-     - benches/loops.py breaks each loop at one gate node (both tail loops, HOLD, both level amplifiers) and combines voltage and current injection into the return ratio, in both modes.
+     - benches/loops.py breaks each loop at one gate node (the tail line at the replica gate, HOLD in push-push, both level amplifiers) and combines voltage and current injection into the return ratio, in both modes. The worst loop has 47.4 degrees, at fast_hot.
      - stability row at every corner, tests/test_loops.py
    * - 29
      - The 3 ns bias target drove the size of the bias block.
      - moderate
-     - The target is retired, and the start-up rows judge the block. The block was not simplified in this round, because the simpler block above is not kept.
+     - The target is retired, and the start-up rows judge the block. The TAIL_BC loop, its follower and clamp and the HBT cascode level are gone (about 25 devices), and the block draws 0.64 mA at tt in triple-push.
      - startup rows
    * - 30
      - The band ratio was attacked one lever at a time.

@@ -18,29 +18,29 @@ bias: IREF, MODE -> tails, bases, HOLD, VBAND, VT_TP, VT_PP, buffer
 
 ## Results
 
-Every figure is from the schematic (transistor level, kit models, estimated wire loads, lumped clover, trap and bias-T, 1 nH supply lead) and from the `signoff run signoff/clover_vco.toml` that CI made on a clean clone of commit 3ba087e: the vco bench at each corner, the rejection bench over ten mismatch samples at tt and the loops bench at each corner. The report of a run is build/signoff/clover_vco/report.json.
+Every figure is from the schematic (transistor level, kit models, estimated wire loads, lumped clover, trap and bias-T, 1 nH supply lead) and from the `signoff run signoff/clover_vco.toml` of commit 4a0d189: the vco bench at each corner, the rejection bench over ten mismatch samples at tt and the loops bench at each corner. The report of a run is build/signoff/clover_vco/report.json.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| Triple-push output band | | 92.3 to 101.7 GHz | 91.5 to 103.4 GHz | 93.0 to 101.0 GHz | |
-| Push-push output band | | 77.1 to 83.1 GHz | from 76.3 GHz, top not settled | 78.5 to 84.6 GHz | |
-| Tuning range, triple-push | at least 7% | 9.7% | 12.1% | 8.3% | met |
-| Tuning range, push-push | at least 7% | 7.5% | no value | 7.4% | pending |
-| Band overlap | at least 1% | -11.0% | no value | -10.0% | pending |
-| Combined range | at least 13% at tt | 9.7% | | | pending |
-| Lowest and highest output | 75 to 110 GHz | 77.1 / 101.7 GHz | no value | 78.5 / 101.0 GHz | pending |
-| Output, push-push, lowest in band | at least -20 dBm | -15.1 dBm | no value | -15.4 dBm | pending |
-| Output, triple-push, lowest in band | at least -20 dBm | -18.4 dBm | -24.2 dBm | -15.9 dBm | pending |
-| Rejection, push-push, ten samples | at least 15 dBc | 24.1 to 25.7 dBc | | | met |
-| Rejection, triple-push, ten samples | at least 15 dBc | 17.1 to 30.2 dBc | | | met |
-| Start-up after the supply ramp | at most 10 ns | 5.0 ns | no value | 4.6 ns | pending |
-| Start-up after a MODE step | at most 10 ns | 5.6 ns | 4.4 ns | 5.5 ns | met |
-| DC power, triple-push | at most 60 mW at tt | 48.2 mW | | | met |
-| Peak collector-emitter voltage | at most 1.6 V at fast_hot | 1.49 V | 1.39 V | 1.55 V | met |
-| Phase margin of the bias loops | at least 45 degrees | 59.1 | 58.2 | 48.7 | met |
+| Triple-push output band | | 92.6 to 101.5 GHz | 91.2 to 102.0 GHz | 94.5 to 102.2 GHz | |
+| Push-push output band | | 77.7 to 84.2 GHz | 75.9 to 82.8 GHz | 79.8 to 86.0 GHz | |
+| Tuning range, triple-push | at least 7% | 9.2% | 11.2% | 7.9% | met |
+| Tuning range, push-push | at least 7% | 8.0% | 8.6% | 7.4% | met |
+| Band overlap | at least 1% | -10.0% | -10.2% | -9.9% | pending |
+| Combined range | at least 13% at tt | 9.2% | | | pending |
+| Lowest and highest output | 75 to 110 GHz | 77.7 / 101.5 GHz | 75.9 / 102.0 GHz | 79.8 / 102.2 GHz | met |
+| Output, push-push, lowest in band | at least -20 dBm | -14.0 dBm | -14.4 dBm | -14.1 dBm | met |
+| Output, triple-push, lowest in band | at least -20 dBm | -14.4 dBm | -17.3 dBm | -12.0 dBm | met |
+| Rejection, push-push, ten samples | at least 15 dBc | 27.9 to 30.8 dBc | | | met |
+| Rejection, triple-push, ten samples | at least 15 dBc | 29.9 to 35.1 dBc | | | met |
+| Start-up after the supply ramp | at most 10 ns | 5.1 ns | 5.8 ns | 2.9 ns | met |
+| Start-up after a MODE step | at most 10 ns | 5.5 ns | 4.3 ns | 2.4 ns | met |
+| DC power, triple-push | at most 60 mW at tt | 45.2 mW | | | met |
+| Peak collector-emitter voltage | at most 1.6 V at fast_hot | 1.51 V | 1.37 V | 1.57 V | met |
+| Phase margin of the bias loops | at least 45 degrees | 58.4 | 58.4 | 47.4 | met |
 | Phase noise, model rows | | | | | not built |
 
-At slow_cold the push-push run at VTUNE 0.5 V is not settled in its window (its second harmonic moves 1.03% against 1%), so the vco bench gives no push-push band and no ramp start-up there, and the rows that need them have no value. At tt band centre the output is -13.9 dBm in push-push and -16.8 dBm in triple-push, with the triple-push ports 1.8 degrees off their 120-degree spacing (3.3 degrees at fast_hot). The bands do not overlap, and the trade-off note (doc/band_ratio.md) records four attempts, the last a combined one that is not kept. Triple-push output at slow_cold and VTUNE 0 falls to -24.2 dBm, because the core tails run in triode there (bias bench). The bias block draws 0.94 mA at tt in triple-push (bias bench). The crossed corners are in doc/crossings.md. signoff/pending lists every row and part that is not met or not built, with its figure and reason.
+Both rejection rows also meet their 25 dBc stretch goal in all ten samples. At tt band centre the output is -12.9 dBm in push-push and -12.6 dBm in triple-push. With no mismatch the triple-push ports sit within 0.07 degrees of their 120-degree spacing and the triple-push rejection is at least 31.0 dBc in every run at every corner, because all three cores take one tail line and one base line in triple-push. The bands do not overlap, and the trade-off note (doc/band_ratio.md) records four attempts, the last a combined one that is not kept. The bias block draws 0.64 mA at tt in triple-push (make bias). The crossed corners are in doc/crossings.md. signoff/pending lists every row and part that is not met or not built, with its figure and reason.
 
 ## Pins
 
@@ -73,7 +73,7 @@ At slow_cold the push-push run at VTUNE 0.5 V is not settled in its window (its 
 |---|---|---|
 | vco | `signoff run`, `make vco` (tt) | both modes from a supply ramp at VTUNE 0, 0.25 and 0.5 V, both MODE steps (each step run carries the 0.25 V ramp run of its first mode), every vco row |
 | rejection | `signoff run` | both modes at VTUNE 0.25 V over ten mismatch samples |
-| loops | `signoff run` | return ratio of each bias loop (tail A, tail B and C, HOLD, both tuning levels) broken at one gate node, both modes, phase margin and unity-gain frequency |
+| loops | `signoff run` | return ratio of each bias loop (tail line, HOLD in push-push, both tuning levels) broken at one gate node, both modes, phase margin and unity-gain frequency |
 | port | `make port` (three corners) | capacitance and conductance per port and per part in each mode's port pattern |
 | bias | `make bias CORNER=tt` (or slow_cold, fast_hot) | settling of every bias output after the ramp and MODE edges, tail currents and Vds margins, supply current of the block with HOLD and base currents apart, open MODE pin with pad and ESD, missing IREF |
 | crossings | `make crossings` | bias, port and rejection benches (no mismatch) at five crossed corners, outside CI |
@@ -86,7 +86,7 @@ Set-up and the main job (the whole VCO at tt):
 make setup vco
 ```
 
-It prints every tt figure and then ends with make's 'Error 1', because `signoff sim` exits non-zero while any row it prints misses. At tt those rows are overlap and combined_pct (the bands are apart), which signoff/pending lists.
+It prints every tt figure and then ends with make's 'Error 1', because `signoff sim` exits non-zero while any row it prints misses. At tt those rows are overlap and main_typical (combined_pct, the bands are apart), which signoff/pending lists.
 
 Set-up and the tests, as CI runs them:
 

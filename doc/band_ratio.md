@@ -23,6 +23,10 @@ Port bench, tt, per port (capacitance in fF, conductance in mS, tuning sections 
 
 The cores put about 120 fF on every port in both modes. In triple-push that is two on-state halves. In push-push core A alone adds 87 fF at 40 GHz, because the apparent capacitance of an on-state pair rises with frequency, and the off halves of core C add another 30 fF. A fixed capacitance that is the same in both modes pulls the ratio towards 1, and here it is a quarter of the triple-push total.
 
+### With six HBTs a core side
+
+The figures above are from the cores with four Nx=1 devices a side. Six devices a side (doc/failures.md, Triple-push output at slow_cold) and seven push-push tuning cells raise the cores to 152 fF per port in triple-push and 149 fF in push-push at tt (core A 106 fF, the off halves 43 fF), with -75 mS of negative conductance. The bank through its blocks is 446 fF in triple-push at VTUNE 0 and 184 fF in push-push at VTUNE 0.5 V. With 9 fF of clover winding and port lead, R comes to 1.78 at tt, 1.77 at slow_cold and 1.80 at fast_hot (port bench, commit 4a0d189), and the vco bench gives an overlap of -10.0%, -10.2% and -9.9% (signoff run of the same commit). With the four-device cores the overlap was -11.0% at tt and -10.0% at fast_hot (CI of commit 3ba087e). The larger cores move it little, because the push-push tuning cell that keeps the push-push range at fast_hot adds its inverted capacitance in triple-push. The table below predates this change.
+
 ## Length and size of the band section
 
 The model keeps the cores, the tuning sections, the wiring and the clover Q of 12 as the port bench measured them, replaces the band section by one of another length and size with a block of ten times its inverted capacitance, and places the clover so that the tt push-push bottom sits at 77 GHz. The margin is the cores' negative conductance over the port loss in triple-push at VTUNE 0, where the loss is largest. The tail current is what the cores would need for a margin of 2 at slow_cold, scaled linearly from 5.4 mA, and the power is that of triple-push at tt with the buffer and the bias block.

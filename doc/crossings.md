@@ -1,6 +1,6 @@
 # Crossed corners
 
-Before the corners count as closed, each block's shortest bench was run once outside CI at five crossings of the specification's ranges. `make crossings` (scripts/crossings.py) ran the bias bench, the port bench and the two supply-ramp runs of the rejection bench (both modes at VTUNE 0.25 V, no mismatch) on commit 3ba087e, and wrote every printed figure to build/crossings/summary.md. All 15 runs completed. The figures are from the schematic.
+Before the corners count as closed, each block's shortest bench was run once outside CI at five crossings of the specification's ranges. `make crossings` (scripts/crossings.py) ran the bias bench, the port bench and the two supply-ramp runs of the rejection bench (both modes at VTUNE 0.25 V, no mismatch) on commit 4a0d189, and wrote every printed figure to build/crossings/summary.md. All 15 runs completed. The figures are from the schematic.
 
 | Crossing | MOS | HBT | Cap | Res | VDD (V) | Temp (C) |
 |---|---|---|---|---|---|---|
@@ -14,28 +14,29 @@ Before the corners count as closed, each block's shortest bench was run once out
 
 | Figure | ss_hot_low | ff_cold_high | ff_hot_low | passive_fast | passive_slow |
 |---|---|---|---|---|---|
-| Triple-push output (GHz) | 96.11 | 96.75 | 97.45 | 97.43 | 95.51 |
-| Triple-push output power (dBm) | **-27.10** | -8.36 | -13.80 | **-24.50** | -10.42 |
-| Triple-push rejection (dBc) | 26.5 | 30.4 | 25.9 | 20.8 | 32.2 |
-| Triple-push ports off 120 (degrees) | 1.41 | 1.81 | 2.55 | 1.79 | 1.74 |
-| Triple-push start-up (ns) | 5.58 | 5.13 | 4.28 | 4.53 | 5.48 |
-| Triple-push supply power (mW) | 39.5 | 53.8 | 47.4 | 45.8 | 50.3 |
-| Push-push output (GHz) | 80.47 | 81.64 | 82.45 | 81.42 | 80.46 |
-| Push-push output power (dBm) | -15.87 | -12.68 | -13.96 | -17.29 | -10.65 |
-| Push-push rejection (dBc) | 28.6 | 21.9 | 23.2 | 24.4 | 24.8 |
-| Push-push start-up (ns) | 2.51 | 2.05 | 2.26 | 2.15 | 2.36 |
-| Off emitters in push-push, lowest (V) | 0.339 | 0.413 | 0.375 | 0.345 | 0.421 |
+| Triple-push output (GHz) | 94.98 | 98.62 | 98.69 | 96.88 | 96.49 |
+| Triple-push output power (dBm) | **-21.72** | -5.03 | -10.48 | -19.59 | -7.29 |
+| Triple-push rejection (dBc) | 39.1 | 26.2 | 31.0 | 41.0 | 28.8 |
+| Triple-push ports off 120 (degrees) | 0.45 | 0.07 | 0.03 | 0.05 | 0.03 |
+| Triple-push port amplitude (V) | 0.215 | 0.283 | 0.257 | 0.238 | 0.259 |
+| Triple-push start-up (ns) | 5.60 | 4.93 | 3.11 | 3.07 | 5.43 |
+| Triple-push supply power (mW) | 41.9 | 48.1 | 43.2 | 44.6 | 45.7 |
+| Push-push output (GHz) | 79.68 | 84.29 | 83.87 | 81.52 | 82.35 |
+| Push-push output power (dBm) | -15.28 | -10.39 | -12.95 | -16.13 | -9.69 |
+| Push-push rejection (dBc) | 30.2 | 30.9 | 27.1 | 28.2 | 28.4 |
+| Push-push start-up (ns) | 2.38 | 1.99 | 2.09 | 2.02 | 2.21 |
+| Off emitters in push-push, lowest (V) | 0.356 | 0.350 | 0.362 | 0.339 | 0.491 |
 
-Triple-push output misses the specification's -20 dBm at ss_hot_low and passive_fast, both with slow HBTs. The port bench gives the whole tri_core -23.4 and -30.5 mS per port at VTUNE 0.25 V there, against -59.6 mS at ff_cold_high, so the cores barely overcome the port loss and the port amplitude is only 0.19 and 0.24 V. The cause is the one at slow_cold, where the tails run in triode. These two failures stay listed in signoff/pending (corners_crossings), with the tail headroom that they wait for. Every other figure meets its row at every crossing.
+Triple-push output misses the specification's -20 dBm at ss_hot_low and meets it by 0.4 dB at passive_fast, both with slow HBTs. The port bench gives the whole tri_core -36.5 and -43.9 mS per port at VTUNE 0.25 V there, against -75.8 mS at ff_cold_high, so the port amplitude is only 0.215 and 0.238 V. At ss_hot_low the slow HBTs run hot, where their emitter resistance is highest, so the current pulses are flattest (doc/failures.md, Triple-push output at slow_cold). The miss stays listed in signoff/pending (corners_crossings). Every other figure meets its row at every crossing. Against the four-device cores (commit 3ba087e) triple-push output rose by 5.4 dB at ss_hot_low and 4.9 dB at passive_fast.
 
 ## Bias block
 
 | Figure | ss_hot_low | ff_cold_high | ff_hot_low | passive_fast | passive_slow |
 |---|---|---|---|---|---|
-| Core A tail, triple-push (mA) | 4.50 | 5.44 | 5.19 | 4.95 | 5.30 |
-| Core A tail Vds margin, triple-push (V) | -0.115 | 0.046 | -0.051 | -0.047 | -0.013 |
-| Core A tail Vds margin, push-push (V) | -0.082 | 0.080 | -0.018 | -0.016 | 0.023 |
-| Block supply current, triple-push / push-push (mA) | 0.89 / 0.66 | 0.99 / 0.77 | 0.98 / 0.75 | 0.94 / 0.69 | 0.94 / 0.70 |
+| Core A tail, triple-push (mA) | 5.10 | 5.25 | 5.19 | 5.13 | 5.25 |
+| Core A tail Vds margin, triple-push (V) | -0.076 | 0.108 | 0.012 | 0.009 | 0.052 |
+| Core A tail Vds margin, push-push (V) | -0.058 | 0.109 | 0.017 | 0.020 | 0.056 |
+| Block supply current, triple-push / push-push (mA) | 0.63 / 0.64 | 0.66 / 0.72 | 0.65 / 0.70 | 0.64 / 0.66 | 0.63 / 0.66 |
 | Open MODE pin after 12 ns (V) | 0.116 | 0.000 | 0.040 | 0.015 | 0.015 |
 
-The tails run in triode at every crossing but ff_cold_high. The open MODE pin reads low at every crossing. The settling times of the bias lines are in the summary. They are no longer judged line by line, because the start-up rows of the whole circuit judge the block, and start-up stays within 5.6 ns.
+The tails run in triode only at ss_hot_low, and they still carry 5.10 mA there, because the replica sits at the core A emitter level. The open MODE pin reads low at every crossing. The settling times of the bias lines are in the summary. They are not judged line by line, because the start-up rows of the whole circuit judge the block, and start-up stays within 5.6 ns.

@@ -134,6 +134,8 @@ The cores are sized for a negative conductance of twice the port loss at slow_co
 
 Above about 5 mA the pair's negative conductance is set by the coupling divider and the base input, not by the current, so more current does not close the margin. The tt target of 3 would need 60% more conductance at VTUNE 0. Scaled linearly with current, as the trade-off note does, that is 8.8 mA per side and well over the 60 mW limit, and the runs above show that current alone does not buy it.
 
+Six HBTs a side (Triple-push output at slow_cold) raised the negative conductance from about 61 to 75 mS per port at tt. With the bank loss and a clover of Q 12 at the port's resonance, the port bench gives 2.08 to 2.48 in triple-push at slow_cold and 2.20 to 2.66 at tt (commit 4a0d189), so slow_cold now meets its 2 and tt stays short of 3.
+
 ## Base-collector peaks over 0.5 V
 
 The cores are meant to keep the peak Vbc under 0.5 V. Over whole runs it reaches 0.70 V at tt (signoff run), most of it at the end of the supply ramp and in the start-up overshoot. In the settled windows at tt it peaks at 0.38 to 0.43 V in triple-push and 0.53 to 0.65 V in push-push, where core A alone swings 0.38 V per port at VTUNE 0.5 V. The base sits 70 mV below VDD and swings against its collector, so the peak is about the port amplitude times one plus the coupling ratio, less those 70 mV.
@@ -208,4 +210,4 @@ At slow_cold triple-push reaches -23.7 dBm at VTUNE 0 against -19.2 dBm at tt (s
 - The CN capacitor at 8 um and at 12 um square, against 10 um, lowered the third harmonic at OUT by 3.0 and 2.7 dB, so CN is tuned near its best there.
 - A mirror rail 56 mV higher (XRM at 0.6 um) gave -23.9 dBm at slow_cold and cost 0.6 dB at tt (-19.8 dBm at VTUNE 0).
 
-More current buys swing, not third harmonic. Each HBT is four Nx=1 devices with about 28.5 ohm of emitter resistance each in the kit model, so the 40 mA peaks of a side drop about 0.28 V across it. We take that as what limits the harmonic content of the current pulses at every corner, most at slow_cold. We have not tried a larger HBT, because its capacitance takes band range from the push-push band, which has 0.4% left at tt.
+More current buys swing, not third harmonic. Each HBT was four Nx=1 devices with about 28.5 ohm of emitter resistance each in the kit model, so the 40 mA peaks of a side dropped about 0.28 V across it, and that flattened the current pulses. Six devices a side at the same current gave -15.1 dBm at slow_cold and -12.7 dBm at tt (VTUNE 0), but their capacitance moved both bands down by about 3%, put the push-push bottom at 75.5 GHz at tt and left the push-push range at 6.8% at fast_hot. Seven push-push tuning cells in place of six and clover branches of 45 pH in place of 49.5 pH restore both. In the signoff run of commit 4a0d189 triple-push gives at least -14.4 dBm at tt, -17.3 dBm at slow_cold and -12.0 dBm at fast_hot, the push-push range is 7.4% at fast_hot and the push-push bottom 75.9 GHz at slow_cold.
