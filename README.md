@@ -18,7 +18,7 @@ bias: IREF, MODE -> tails, bases, HOLD, VBAND, VT_TP, VT_PP, buffer
 
 ## Results
 
-Every figure is from the schematic (transistor level, kit models, estimated wire loads, lumped clover, trap and bias-T, 1 nH supply lead) and from the `signoff run signoff/clover_vco.toml` of commit 4a0d189: the vco bench at each corner, the rejection bench over ten mismatch samples at tt and the loops bench at each corner. The report of a run is build/signoff/clover_vco/report.json.
+Every figure is from the schematic (transistor level, kit models, estimated wire loads, lumped clover, trap and bias-T, 1 nH supply lead) and from the `signoff run signoff/clover_vco.toml` of commit 4a0d189: the vco bench at each corner, the rejection bench over ten mismatch samples at tt and the loops bench at each corner. CI of commit 19914e2 on a clean clone gave the same figures. The report of a run is build/signoff/clover_vco/report.json.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -94,4 +94,4 @@ Set-up and the tests, as CI runs them:
 bash .ci/run
 ```
 
-The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy, scipy, pytest and matplotlib, and the `signoff` tool. `signoff run signoff/clover_vco.toml` runs every bench at the tt, slow_cold and fast_hot corners and the mismatch samples, and holds each figure to the specification. Its spec checks took 1711 s on 8 cores in CI of 3ba087e, with three crossed-corner runs beside it, and the CPU minutes of that run were not measured (an earlier run of the same benches took 141 CPU minutes). Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints.
+The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy, scipy, pytest and matplotlib, and the `signoff` tool. `signoff run signoff/clover_vco.toml` runs every bench at the tt, slow_cold and fast_hot corners and the mismatch samples, and holds each figure to the specification. In CI of commit 19914e2 on a clean clone with an empty HOME the spec checks took 942 s, and the whole of `.ci/run` took 16.5 minutes on 8 cores and 80 CPU minutes (user and system time under /usr/bin/time). Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints.

@@ -188,6 +188,8 @@ The bias bench gives a Vds margin (Vds less the kit's vdss) of -0.106 V on every
 
 The replica finger's drain was held at a level made from an HBT and a resistor, about 75 mV above the DC core emitters at tt, so in triode the tails did not copy the replica. The cascode now holds the replica drain at EA, the mean of the core A emitters through their HOLD resistors, and the tails copy it in triode as well. The bias bench gives 4.86 mA at slow_cold (4.28 mA before) at a margin of -0.092 V, 5.15 mA at tt at +0.007 V and 5.28 mA at fast_hot at +0.110 V. The tails are still in triode at slow_cold, and a mirror rail 56 mV higher, which would lift the emitters by as much, cost 0.6 dB of triple-push output at tt.
 
+With six HBTs a side the emitters sit at 0.145 V at slow_cold and the margin is -0.066 V (make bias, commit 4a0d189). XRM at 0.3 um in place of 3.07 um put the mirror rail 32 mV higher and the emitters at 0.177 V, which left a margin of -0.030 V, moved the triple-push output by less than 0.2 dB at tt and slow_cold, and lowered the push-push bottom at slow_cold from 75.92 to 75.74 GHz (scratch runs). It is not kept. What is left is the finger density: about twice the tail fingers at half the current each, with every mirror on TAIL_A and the buffer tail widened to match and the tail loop's drive scaled with the line. That change is not made.
+
 ## Second drive on the tail line
 
 A second drive device on the triple-push tail line, three times the loop's own pull-up and pull-down, made the tail loop oscillate at tt and fast_hot with the tails at 3.4 mA. The extra drive moved the loop's dominant pole on the tail line up until it ate the phase margin. It was removed.
