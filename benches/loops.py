@@ -118,7 +118,7 @@ def margins(freq, ratio):
 
 
 def run(root, folder, loop, mode):
-    name, instance, position, net, _ = loop
+    name, instance, position, net, _modes = loop
     cells = open(os.environ["SIGNOFF_NETLIST"]).read()
     run_dir = os.path.join(folder, f"{name}_{mode}")
     os.makedirs(run_dir, exist_ok=True)
@@ -147,7 +147,8 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     worst, failed = None, False
     for loop in LOOPS:
-        for mode in loop[4]:
+        *_, modes = loop
+        for mode in modes:
             try:
                 found = run(root, folder, loop, mode)
             except (LoopError, OSError, ValueError) as error:

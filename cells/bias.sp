@@ -2,7 +2,8 @@
 .subckt bias IREF MODE VDD VSS BIAS_A BIAS_BC TAIL_A TAIL_BC HOLD EA VBAND VT_TP VT_PP BUFB offset_tp=0.3 offset_pp=0.3
 
 * MIRROR RAIL
-* The reference mirrors return through XRM, so about 0.6 mA drops the base level 70 mV below VDD.
+* The reference mirrors return through XRM, so about 0.45 mA drops the base level about 45 mV below VDD
+* (tt).
 * Tail drivers and level drivers sit on VDD, so their transients do not move the bases.
 * A lower base level sheds triple-push rejection (about 2 dB nominal for 20 mV at tt), a higher one
 * output, since the Vbc peaks grow with it.
@@ -43,10 +44,10 @@ XRBUF TAIL_A BUFB VSS rppd w=0.5u l=1.67u
 * XPOA drive and pull-down and the loop keeps the same bandwidth in both modes. With the XPOA
 * drive alone the line took about 2.5 ns to settle in triple-push, and at slow_cold the cores
 * were still 1.5% off their final amplitude 12 ns after the ramp.
-XPSB SB MODEB VDD VDD sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+XPSB SB MODEB VDD VDD sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u ; wider than XPOB, so it keeps XPOB's drive while the line slews
 XPOB TAIL_A IREF SB VDD sg13_lv_pmos w=16u l=0.2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 XNPB TAIL_A TAIL_A NB VSS sg13_lv_nmos w=3.6u l=0.3u ng=2 as=1.22p ad=0.68p ps=8.56u pd=4.28u
-XNSB NB MODEI VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNSB NB MODEI VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; wider than XNPB, a few mV at its current
 
 * TAIL_BC SWITCH
 * Cores B and C take the core A tail line itself in triple-push, so all six tails sit on one gate
@@ -63,7 +64,7 @@ XNXB TAIL_BC MODEB VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=
 * current. XNLV stacks one Vgs on it at the cascode current density, so the cascode holds the
 * replica finger drain at the emitter level and the tails copy the replica whether or not they
 * are in saturation. XMLV returns the XNLV current, so EA carries only their difference.
-XMLV EA TAIL_A VSS VSS sg13_lv_nmos w=0.7u l=0.3u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
+XMLV EA TAIL_A VSS VSS sg13_lv_nmos w=0.7u l=0.3u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u ; 0.14 of a tail finger, about the XRLC current
 XNLV VC VC EA VSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one cascode finger
 XRLC VDD VC VSS rppd w=0.5u l=38u ; about 21 uA
 
@@ -116,9 +117,9 @@ XPH1 XH YA VDDM VDDM sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd
 XNH1 XH VGH HOLD VSS sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPH2 HOLD XH VDD VDD sg13_lv_pmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
 XNHS HOLD TAIL_A HS VSS sg13_lv_nmos w=1.5u l=0.3u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; about 45 uA, more than XNH1 carries, so XPH2 holds the level
-XNHT HS MODEB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNHT HS MODEB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; the sink only in push-push
 XPHX XH MODEB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; HOLD off in triple-push
-XNHX VGH MODEI VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNHX VGH MODEI VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; and XNH1 off with it
 XPH3 VGH YA VDDM VDDM sg13_lv_pmos w=5.4u l=0.3u ng=3 as=1.13p ad=1.13p ps=6.96u pd=6.96u
 XNH2 VGH VGH HR VSS sg13_lv_nmos w=1.35u l=0.3u ng=1 as=0.46p ad=0.46p ps=3.38u pd=3.38u
 XRH HR VSS VSS rppd w=0.5u l=18.6u
@@ -228,8 +229,11 @@ XNBS VT_PP MODEB WB VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68
 XPXP VT_PP MODEB VDD VDD sg13_lv_pmos w=80u l=0.13u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 
 * WIRE LOADS
-* finger drain, level, clamp and kick nets, about 20 um each, and the VC line to the three cascodes
+* finger drain, switch, sink and kick nets, about 20 um each, and the VC line to the cascode
 XCWXA XA VSS cparasitic c=3f
+XCWSB SB VSS cparasitic c=3f
+XCWNB NB VSS cparasitic c=3f
+XCWHS HS VSS cparasitic c=3f
 XCWVC VC VSS cparasitic c=6f
 XCWMK MKB VSS cparasitic c=3f
 XCWMD MBD VSS cparasitic c=3f

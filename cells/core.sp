@@ -7,7 +7,7 @@
 * off its 120-degree pattern.
 * The side's current peaks near 40 mA, and the kit gives each Nx=1 device about 28.5 ohm of emitter
 * resistance. With four devices the peaks dropped about 0.28 V across it, the pulses flattened and triple-push
-* reached only -19.2 dBm at tt and -23.7 dBm at slow_cold (VTUNE 0), 5 and 8 dB less than with six.
+* reached only -19.2 dBm at tt and -23.7 dBm at slow_cold (VTUNE 0), about 5 and 6 dB less than with six.
 * Their extra capacitance moves both bands down by about 3%, which the clover's branches take back.
 XQ1A PA B1 E1 VSS npn13G2 Nx=1
 XQ1B PA B1 E1 VSS npn13G2 Nx=1

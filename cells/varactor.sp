@@ -14,7 +14,7 @@ XB SB GB VDD varactor_band
 * (source-drain at VDD) in triple-push.
 * Seven push-push cells, not six, keep the push-push range at 7.4% at fast_hot with the six-device cores,
 * for about 3% of triple-push frequency.
-* The blocks are five times their sections, not ten. The ratio loses about 3%, but the gates then
+* The blocks are four to five times their sections, not ten. The ratio loses about 3%, but the gates then
 * settle to a few mV within 9 ns of the supply ramp through 500 ohm, which keeps the runs short.
 XCBT P G cap_cmim w=34.6u l=34.6u     ; 1.8 pF
 XRGT VTUNE G VSS rppd w=1u l=1.6u     ; 500 ohm, a shunt loss near 10% of the tank's

@@ -202,7 +202,7 @@ Cores B and C take TAIL_A through a transmission gate in triple-push. At slow_co
 
 ## HOLD level creeping in push-push
 
-With core A's emitters off HOLD, its only load in push-push was a 18 uA sink, less than the 25 uA that XNH1 is biased at. The pass device XPH2 then turned off and HOLD became a source follower of about 2 kohm into four 2.4 pF emitter caps behind 1 kohm. At slow_cold HOLD rose 6 mV between 8 and 16 ns, and the push-push run at VTUNE 0.5 V moved 1.2% across its window. The sink now draws about 45 uA, so XPH2 carries the difference and holds the level, and the same run moves 0.7%.
+With core A's emitters off HOLD, its only load in push-push was an 18 uA sink, less than the 25 uA that XNH1 is biased at. The pass device XPH2 then turned off and HOLD became a source follower of about 2 kohm into four 2.4 pF emitter caps behind 1 kohm. At slow_cold HOLD rose 6 mV between 8 and 16 ns, and the push-push run at VTUNE 0.5 V moved 1.2% across its window. The sink now draws about 45 uA, so XPH2 carries the difference and holds the level, and the same run moves 0.7%.
 
 ## Triple-push output at slow_cold
 
