@@ -2,13 +2,25 @@ CONFIG := signoff/clover_vco.toml
 PDK_ROOT ?= /opt/pdk
 CORNERS := tt slow_cold fast_hot
 
-.PHONY: setup tables bias port tradeoff vco test signoff plots clean
+.PHONY: setup tables layout bias port tradeoff vco startup test signoff plots clean
 
 setup:
 	python3 -m pip install --no-cache-dir -q -r requirements.txt
 
 tables:
 	python3 scripts/tables.py
+
+# drawn tri_core (build/gds/tri_core.gds) and its picture in doc/
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE PDK_ROOT
+
+layout:
+	python3 layout/tri_core.py
+	signoff extract signoff/tri_core.toml tri_core -D extracted=""
+	python3 layout/merge_fingers.py build/extracted/tri_core.spice build/extracted/tri_core.merged.spice
+
+layout-picture: layout
+	$(PYTHON_EXE) layout/picture.py build/gds/tri_core.gds doc/tri_core_layout.png 900
 
 # bias block alone from a supply ramp and MODE steps, at one corner (CORNER=tt by default)
 CORNER ?= tt
@@ -45,12 +57,18 @@ tradeoff: port
 	python3 scripts/tradeoff.py
 
 # whole VCO at the typical corner
-vco:
+vco: layout
 	signoff sim $(CONFIG) vco --corner tt
 
-test:
+# drawn tri_core from the supply ramp at the typical corner
+startup: layout
+	signoff sim signoff/tri_core.toml startup --corner tt
+
+test: layout
 	python3 -m pytest -q -p no:cacheprovider
-	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	signoff run signoff/tri_core.toml; drawn=$$?; \
+	signoff run $(CONFIG); status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; [ $$drawn -eq 0 ] && [ $$status -eq 0 ]
 
 plots:
 	python3 scripts/plots.py

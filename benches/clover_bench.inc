@@ -35,8 +35,10 @@ IN2 0 xdut.p2 dc 0 trrandom(2 {noise_ts} 0 {noise_ua*1u} 0)
 IN3 0 xdut.p3 dc 0 trrandom(2 {noise_ts} 0 {noise_ua*1u} 0)
 
 * PROBES
-* Used by save after every reset (a save before reset is lost) and by wrdata.
-* Collectors are the ports and xdut.col, then emitters, bases, tuning gates and band gates.
+* Used by save after every reset (a save before reset is lost); wrdata writes all that is saved.
+* Collectors are the ports and xdut.col, then emitters, bases, tuning gates and band gates. Inner
+* nets of the tri_core are listed under their schematic and their extracted (flat) names, and
+* save skips the form that the simulated view does not have.
 .control
 set probes = ( v(xdut.p1) v(xdut.p2) v(xdut.p3) v(out) v(vdd) i(vs) v(vtune) v(xdut.col)
 + v(xdut.xcore.xa.e1) v(xdut.xcore.xa.e2) v(xdut.xcore.xb.e1) v(xdut.xcore.xb.e2)
@@ -44,5 +46,11 @@ set probes = ( v(xdut.p1) v(xdut.p2) v(xdut.p3) v(out) v(vdd) i(vs) v(vtune) v(x
 + v(xdut.xcore.xa.b1) v(xdut.xcore.xa.b2) v(xdut.xcore.xb.b1) v(xdut.xcore.xb.b2)
 + v(xdut.xcore.xc.b1) v(xdut.xcore.xc.b2) v(xdut.xbuf.b)
 + v(xdut.xcore.xv1.g) v(xdut.xcore.xv2.g) v(xdut.xcore.xv3.g)
-+ v(xdut.xcore.xv1.gb) v(xdut.xcore.xv2.gb) v(xdut.xcore.xv3.gb) )
++ v(xdut.xcore.xv1.gb) v(xdut.xcore.xv2.gb) v(xdut.xcore.xv3.gb)
++ v(xdut.xcore.xa_e1) v(xdut.xcore.xa_e2) v(xdut.xcore.xb_e1) v(xdut.xcore.xb_e2)
++ v(xdut.xcore.xc_e1) v(xdut.xcore.xc_e2)
++ v(xdut.xcore.xa_b1) v(xdut.xcore.xa_b2) v(xdut.xcore.xb_b1) v(xdut.xcore.xb_b2)
++ v(xdut.xcore.xc_b1) v(xdut.xcore.xc_b2)
++ v(xdut.xcore.xv1_g) v(xdut.xcore.xv2_g) v(xdut.xcore.xv3_g)
++ v(xdut.xcore.xv1_gb) v(xdut.xcore.xv2_gb) v(xdut.xcore.xv3_gb) )
 .endc

@@ -33,7 +33,7 @@ foreach mode 1 0
   save $probes
   echo "ramp_m{$mode}_v0.25 $ramp_stop 0" >> runs.txt
   tran $tmax $ramp_stop 0 $tmax
-  wrdata ramp_m{$mode}_v0.25.txt $probes
+  wrdata ramp_m{$mode}_v0.25.txt all
   destroy all
 end
 .endc

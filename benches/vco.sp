@@ -44,7 +44,7 @@ foreach mode 1 0
     save $probes
     echo "ramp_m{$mode}_v{$tune} $ramp_stop 0" >> runs.txt
     tran $tmax $ramp_stop 0 $tmax
-    wrdata ramp_m{$mode}_v{$tune}.txt $probes
+    wrdata ramp_m{$mode}_v{$tune}.txt all
     destroy all
   end
 end
@@ -67,7 +67,7 @@ foreach dir 01 10
   echo "step_{$dir} $step_stop $step_at" >> runs.txt
   echo "ramp_m{$start}_v0.25 $step_at 0 step_{$dir}" >> runs.txt
   tran $tmax $step_stop 0 $tmax
-  wrdata step_{$dir}.txt $probes
+  wrdata step_{$dir}.txt all
   destroy all
 end
 .endc

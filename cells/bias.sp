@@ -1,5 +1,5 @@
 * Bias block: core and buffer tails, base bias, HOLD, VBAND and tuning levels from IREF and MODE
-.subckt bias IREF MODE VDD VSS BIAS_A BIAS_BC TAIL_A TAIL_BC HOLD EA VBAND VT_TP VT_PP BUFB offset_tp=0.3 offset_pp=0.3
+.subckt bias IREF MODE VDD VSS BIAS_A BIAS_BC TAIL_A TAIL_BC HOLD EA VBAND VT_TP VT_PP BUFB
 
 * MIRROR RAIL
 * The reference mirrors return through XRM, so about 0.45 mA drops the base level about 45 mV below VDD
@@ -134,11 +134,11 @@ XPV VBAND VG VDD VDD sg13_lv_pmos w=240u l=0.13u ng=48 as=47.1p ad=45.6p ps=268.
 
 * VT_TP LEVEL
 * Reference: 25 uA through XROT into a diode replica of the tuning device (same L, n-well on
-* VDD, 2 uA a cell). VRT is the replica |Vgs| plus offset_tp. The 62 mV taken off the resistor
+* VDD, 2 uA a cell). VRT is the replica |Vgs| plus a 0.3 V offset. The 62 mV taken off the resistor
 * cover the 55 mV that the replica runs above the cell threshold and the loop offset, so the
-* level less the cell threshold is offset_tp within 20 mV at every corner.
+* level less the cell threshold is 0.3 V within 20 mV at every corner.
 XPOT VRT YA VDDM VDDM sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XROT VRT STT VSS rppd w=0.5u l={((offset_tp-0.062)*4e4-140)*0.506u/260}
+XROT VRT STT VSS rppd w=0.5u l=18.255u ; (0.3 V - 62 mV) x 40 kohm/V less the 140 ohm heads, at 260 ohm/sq
 XPRT VSS VSS STT VDD sg13_lv_pmos w=48u l=0.25u ng=48 as=9.42p ad=9.12p ps=68.84u pd=66.24u
 
 * amplifier
@@ -184,7 +184,7 @@ XNXT VT_TP MODEB VSS VSS sg13_lv_nmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=7
 * Same reference as VT_TP, here with 57 mV off the resistor. VT_PP falls from VDD at a
 * triple-push to push-push edge, so the sink has to be strong and let go at the level.
 XPOP VRP YA VDDM VDDM sg13_lv_pmos w=4u l=0.3u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-XROP VRP STP VSS rppd w=0.5u l={((offset_pp-0.057)*4e4-140)*0.506u/260}
+XROP VRP STP VSS rppd w=0.5u l=18.645u ; (0.3 V - 57 mV) x 40 kohm/V less the heads
 XPRP VSS VSS STP VDD sg13_lv_pmos w=48u l=0.25u ng=48 as=9.42p ad=9.12p ps=68.84u pd=66.24u
 
 * amplifier
@@ -227,23 +227,4 @@ XCEP EP VSS cap_cmim w=5u l=5u ; holds EP low while the supply ramps
 XNBL WB TAIL_A VSS VSS sg13_lv_nmos w=2u l=0.6u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u ; about 45 uA
 XNBS VT_PP MODEB WB VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPXP VT_PP MODEB VDD VDD sg13_lv_pmos w=80u l=0.13u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
-
-* WIRE LOADS
-* finger drain, switch, sink and kick nets, about 20 um each, and the VC line to the cascode
-XCWXA XA VSS cparasitic c=3f
-XCWSB SB VSS cparasitic c=3f
-XCWNB NB VSS cparasitic c=3f
-XCWHS HS VSS cparasitic c=3f
-XCWVC VC VSS cparasitic c=6f
-XCWMK MKB VSS cparasitic c=3f
-XCWMD MBD VSS cparasitic c=3f
-XCWKB KB VSS cparasitic c=3f
-XCWNK NK VSS cparasitic c=3f
-* level amplifier nets, about 10 um each
-XCWAD AD VSS cparasitic c=2f
-XCWDA DA VSS cparasitic c=2f
-XCWDB DB VSS cparasitic c=4f
-XCWND ND VSS cparasitic c=2f
-XCWAP AP VSS cparasitic c=2f
-XCWWB WB VSS cparasitic c=2f
 .ends bias

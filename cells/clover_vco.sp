@@ -8,7 +8,7 @@ XL P1 P2 P3 CN VDD clover
 * CN TUNING
 * CN plus the buffer input must resonate the branches' common-mode inductance in the output band,
 * which carries the port harmonic currents into CN instead of the port capacitance
-XCN CN VSS cap_cmim w=10u l=10u
+XCN CN VSS cap_cmim w=11.15u l=11.15u ; scaled with the branch inductance
 
 * SECOND-HARMONIC TRAP
 * Port mismatch leaves a common-mode second harmonic in triple-push, and the CN resonance alone passes

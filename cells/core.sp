@@ -54,11 +54,4 @@ XRH2 HOLD E2 VSS rppd w=0.5u l=1.95u
 * gives 2.1 to 2.5 times the port loss at slow_cold in triple-push, over the 2 sought.
 XMT1 E1 TAIL VSS VSS sg13_lv_nmos w=180u l=0.3u ng=36 as=35.7p ad=34.2p ps=204.3u pd=193.7u
 XMT2 E2 TAIL VSS VSS sg13_lv_nmos w=180u l=0.3u ng=36 as=35.7p ad=34.2p ps=204.3u pd=193.7u
-
-* WIRE LOADS
-* base and emitter routing of the drawn pair
-XCW1 B1 VSS cparasitic c=4f
-XCW2 B2 VSS cparasitic c=4f
-XCW3 E1 VSS cparasitic c=8f
-XCW4 E2 VSS cparasitic c=8f
 .ends core

@@ -15,16 +15,4 @@ XC P3 P1 BIAS_BC TAIL_BC HOLD VSS core
 XV1 P1 VTUNE VBAND VT_TP VT_PP VDD VSS varactor
 XV2 P2 VTUNE VBAND VT_TP VT_PP VDD VSS varactor
 XV3 P3 VTUNE VBAND VT_TP VT_PP VDD VSS varactor
-
-* WIRE LOADS
-* bias nets run about 150 um around the group
-XCW1 TAIL_A VSS cparasitic c=8f
-XCW2 TAIL_BC VSS cparasitic c=15f
-XCW3 VBAND VSS cparasitic c=15f
-XCW4 VT_TP VSS cparasitic c=15f
-XCW5 VT_PP VSS cparasitic c=15f
-XCW6 BIAS_A VSS cparasitic c=8f
-XCW7 BIAS_BC VSS cparasitic c=15f
-XCW8 HOLD VSS cparasitic c=15f
-XCW9 EA VSS cparasitic c=5f
 .ends tri_core

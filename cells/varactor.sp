@@ -4,7 +4,9 @@
 * BAND SECTION
 * Inverted in triple-push (source-drain at VDD) and depleted in push-push (at VSS). Its gate has its
 * own DC block and sits at VSS, so it stays fully inverted at slow_cold whatever VTUNE does.
-XCBB P GB cap_cmim w=21.6u l=21.6u    ; 0.7 pF, five times the section
+* Two cells, not four. The band section is inverted in triple-push, where it is fixed capacitance that
+* narrows the triple-push range, so it is kept small once the drawn wiring adds its own.
+XCBB P GB cap_cmim w=21.6u l=21.6u    ; 0.7 pF
 XRGB GB VSS VSS rppd w=1u l=1.6u      ; 500 ohm
 XB SB GB VDD varactor_band
 
@@ -12,8 +14,9 @@ XB SB GB VDD varactor_band
 * Both on the VTUNE gate node G. The triple-push section tunes on VT_TP and is parked depleted
 * (source-drain at VSS) in push-push. The push-push section tunes on VT_PP and is parked inverted
 * (source-drain at VDD) in triple-push.
-* Seven push-push cells, not six, keep the push-push range at 7.4% at fast_hot with the six-device cores,
-* for about 3% of triple-push frequency.
+* Eleven cells each. The drawn tri_core adds about 50 fF a port in the triple-push pattern and 75 fF in
+* the push-push one, which took the ranges at fast_hot to 6.7% and 5.6% with eight and seven cells
+* (port bench on the extracted tri_core); eleven and eleven give about 7.6% and 7.9% there.
 * The blocks are four to five times their sections, not ten. The ratio loses about 3%, but the gates then
 * settle to a few mV within 9 ns of the supply ramp through 500 ohm, which keeps the runs short.
 XCBT P G cap_cmim w=34.6u l=34.6u     ; 1.8 pF
@@ -30,11 +33,6 @@ XRSP VT_PP SP VSS rppd w=2u l=1.28u
 XCSB SB VSS cap_cmim w=40u l=40u
 XCST ST VSS cap_cmim w=50u l=50u
 XCSP SP VSS cap_cmim w=40u l=40u
-
-* WIRE LOADS
-XCWP P VSS cparasitic c=6f
-XCWG G VSS cparasitic c=4f
-XCWB GB VSS cparasitic c=3f
 .ends varactor
 
 * SECTIONS
@@ -46,13 +44,13 @@ XCWB GB VSS cparasitic c=3f
 * whole area, m included, so the section draws once with the spread of its total area, and the
 * whole VCO runs about 40% faster than with the copies as separate instances.
 .subckt varactor_band S G VDD
-XM S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 m=4 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 m=2 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
 .ends varactor_band
 
 .subckt varactor_tp S G VDD
-XM S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 m=8 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 m=11 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
 .ends varactor_tp
 
 .subckt varactor_pp S G VDD
-XM S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 m=7 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
+XM S G S VDD sg13_lv_pmos w=8u l=0.25u ng=8 m=11 as=1.82p ad=1.52p ps=13.64u pd=11.04u rfmode=1
 .ends varactor_pp

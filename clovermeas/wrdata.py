@@ -30,9 +30,22 @@ class Wave:
         return self.data[:, 0]
 
     def column(self, name):
-        """A vector by name: exact, then case-insensitive, then 'x' as 'v(x)'."""
+        """A vector by name, in any of the forms ngspice writes it.
+
+        Exact, then case-insensitive; 'x' as 'v(x)' and 'v(x)' as 'x' (wrdata all drops the v());
+        'i(x)' as 'x#branch'; and an inner net of a drawn block under its flat name, where the
+        last '.' of the path is '_' (v(xdut.xcore.xa.e1) as xdut.xcore.xa_e1).
+        """
         lowered = [n.lower() for n in self.names]
-        for cand in (name, name.lower(), f"v({name.lower()})"):
+        key = name.lower()
+        bare = key[2:-1] if key[:2] in ("v(", "i(") and key.endswith(")") else key
+        forms = [name, key, f"v({key})", bare]
+        if key.startswith("i("):
+            forms.append(f"{bare}#branch")
+        if "." in bare:
+            flat = "_".join(bare.rsplit(".", 1))
+            forms += [f"v({flat})", flat]
+        for cand in forms:
             if cand in self.names:
                 return self.data[:, self.names.index(cand)]
             if cand in lowered:
@@ -67,7 +80,10 @@ def read_wrdata(path):
     names = lines[0].split()
     if not names or names[0].lower() != "time":
         raise MeasurementError(f"{path}: first line must name 'time' first, got {lines[0][:60]!r}")
-    if len(set(names)) != len(names):
+    # 'wrdata FILE all' writes the time scale once more as a vector
+    repeats = [k for k, name in enumerate(names) if k and name.lower() == "time"]
+    rest = [name for k, name in enumerate(names) if k not in repeats]
+    if len(set(rest)) != len(rest) or len(repeats) > 1:
         raise MeasurementError(f"{path}: repeated vector names {names}")
     if len(lines) < 3:
         raise MeasurementError(f"{path}: {len(lines) - 1} data rows, need at least 2")
@@ -92,6 +108,12 @@ def read_wrdata(path):
     data = np.asarray(rows, dtype=float)
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: a value beyond the range of a float")
+    for k in repeats:
+        if not np.array_equal(data[:, k], data[:, 0]):
+            raise MeasurementError(f"{path}: a second 'time' column that differs from the first")
+    if repeats:
+        keep = [k for k in range(ncol) if k not in repeats]
+        names, data = [names[k] for k in keep], data[:, keep]
     dt = np.diff(data[:, 0])
     if np.any(dt <= 0):
         i = int(np.argmax(dt <= 0)) + 1

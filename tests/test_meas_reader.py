@@ -93,3 +93,25 @@ def test_dbm_helpers():
     for bad in (0.0, -1e-3, float("nan"), float("inf")):
         with pytest.raises(cm.MeasurementError):
             cm.watts_to_dbm(bad)
+
+
+def test_reads_wrdata_all_with_drawn_names():
+    # made by ngspice-45 from wrdata_all.cir: save v(n) v(x1.b) v(x1_b) i(v1), where x1_b is
+    # not in the netlist; the scale comes twice and the names lose v() and i()
+    w = cm.read_wrdata(case("wrdata_all.txt"))
+    assert w.names == ["time", "n", "v1#branch", "x1.b"]
+    assert np.array_equal(w["v(n)"], w["n"]) and np.array_equal(w["i(v1)"], w["v1#branch"])
+    assert np.allclose(w["v(x1.b)"], w["v(n)"] / 2)
+
+
+def test_inner_net_under_its_flat_name():
+    # the same file with x1.b renamed x1_b, as Magic names an inner net of a drawn block
+    w = cm.read_wrdata(case("wrdata_all_flat.txt"))
+    assert np.allclose(w["v(x1.b)"], w["v(n)"] / 2)
+    with pytest.raises(cm.MeasurementError, match="not in"):
+        w["v(x2.b)"]
+
+
+def test_second_time_column_must_equal_the_first():
+    with pytest.raises(cm.MeasurementError, match="second 'time' column"):
+        cm.read_wrdata(case("wrdata_all_bad_time.txt"))
