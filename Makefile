@@ -2,7 +2,7 @@ CONFIG := signoff/clover_vco.toml
 PDK_ROOT ?= /opt/pdk
 CORNERS := tt slow_cold fast_hot
 
-.PHONY: setup tables layout bias port tradeoff vco startup test signoff plots clean
+.PHONY: setup tables layout layout-picture bias port tradeoff vco startup test signoff plots clean
 
 setup:
 	python3 -m pip install --no-cache-dir -q -r requirements.txt

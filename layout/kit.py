@@ -94,7 +94,9 @@ _cells = {}
 def pcell(name, **params):
     """The kit's PCell NAME with PARAMS (strings such as '2u'), as a gdstk cell."""
     params = {k: str(v) for k, v in sorted(params.items())}
-    key = hashlib.sha1(json.dumps([name, params]).encode()).hexdigest()[:10]
+    # the generator is part of the key, so a changed generator never reuses an old cell
+    generator = open(os.path.join(ROOT, "layout", "pcell_gen.py"), "rb").read()
+    key = hashlib.sha1(json.dumps([name, params]).encode() + generator).hexdigest()[:10]
     cellname = f"{name}_{key}"
     if cellname in _cells:
         return _cells[cellname]

@@ -75,6 +75,8 @@ def main():
     source, target = sys.argv[1], sys.argv[2]
     lines = open(source).read().splitlines()
     merged = merge(lines)
+    if merged and merged[0].startswith("*"):
+        merged[0] = merged[0].replace("extracted by Magic", "extracted by Magic, MOS fingers merged")
     before = sum(1 for line in lines if re.search(r"\bsg13_lv_[np]mos\b", line))
     after = sum(1 for line in merged if re.search(r"\bsg13_lv_[np]mos\b", line))
     with open(target, "w") as out:

@@ -24,8 +24,12 @@ if pcell is None:
     sys.exit(f"pcell_gen: no PCell {name} in SG13_dev")
 top.insert(db.CellInstArray(pcell.cell_index(), db.Trans()))
 top.flatten(True)
-# the PCells' annotation texts are no layout, and a stray text could name a net
+# The PCells' annotation texts and pin shapes are no layout: the cell that places a device
+# labels its own ports.
 for li in layout.layer_indexes():
+    if layout.get_info(li).datatype == 2:
+        top.shapes(li).clear()
+        continue
     texts = [s for s in top.shapes(li).each() if s.is_text()]
     for s in texts:
         top.shapes(li).erase(s)

@@ -3,18 +3,18 @@
 .subckt clover P1 P2 P3 CN VDD
 
 * BRANCHES
-* Lb (1 - k) = 34.4 pH per port for every pattern whose port voltages sum to zero. It sets the bottom
-* of the push-push band at slow_cold above 75 GHz with the drawn tri_core.
+* Lb (1 - k) = 34.1 pH per port for every pattern whose port voltages sum to zero. It sets the bottom
+* of the push-push band at slow_cold about 0.3 GHz above 75 GHz with the drawn tri_core.
 * A series and a parallel loss resistor give Q = 12.5 at 36.7 GHz and above 12 from 28 to 48 GHz.
-L1 P1 N1 36.2p
-L2 P2 N2 36.2p
-L3 P3 N3 36.2p
-RS1 N1 CN 0.3335
-RS2 N2 CN 0.3335
-RS3 N3 CN 0.3335
-RP1 P1 CN 208
-RP2 P2 CN 208
-RP3 P3 CN 208
+L1 P1 N1 35.9p
+L2 P2 N2 35.9p
+L3 P3 N3 35.9p
+RS1 N1 CN 0.3307
+RS2 N2 CN 0.3307
+RS3 N3 CN 0.3307
+RP1 P1 CN 206.3
+RP2 P2 CN 206.3
+RP3 P3 CN 206.3
 K12 L1 L2 0.05
 K23 L2 L3 0.05
 K31 L3 L1 0.05

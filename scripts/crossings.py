@@ -16,6 +16,7 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT = Path(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice")
 CONFIG = ROOT / "signoff/clover_vco.toml"
 BUILD = ROOT / "build/crossings"
+DRAWN = ROOT / "build/extracted/tri_core.merged.spice"
 
 
 class Crossing(NamedTuple):
@@ -75,11 +76,14 @@ def signoff_deck(bench, crossing):
     """A deck as signoff builds it: kit sections, options, temperature and supply, then the bench.
 
     The deck's own includes are read from the project root, so every cell is
-    simulated as it is in the tree at run time.
+    simulated as it is in the tree at run time, and the tri_core as extracted by make layout.
     """
+    if not DRAWN.is_file():
+        raise CannotBuild(f"no extraction {DRAWN.relative_to(ROOT)} (make layout)")
+    lines = [re.sub(r"^\.include\s+cells/tri_core\.sp\s*$", f".include {DRAWN}", line, flags=re.I)
+             for line in (ROOT / f"benches/{bench}.sp").read_text().splitlines()[1:]]
     deck = [re.sub(r"^\.include\s+(?!/)", f".include {ROOT}/", line, flags=re.I)
-            for line in (ROOT / f"benches/{bench}.sp").read_text().splitlines()[1:]
-            if line.strip().lower() != ".end"]
+            for line in lines if line.strip().lower() != ".end"]
     if any(line.lower().startswith(".lib") for line in deck):
         raise CannotBuild(f"benches/{bench}.sp loads models of its own")
     options = tomllib.loads(CONFIG.read_text()).get("spice", {}).get("options", "")

@@ -18,29 +18,38 @@ bias: IREF, MODE -> tails, bases, HOLD, VBAND, VT_TP, VT_PP, buffer
 
 ## Results
 
-Every figure is from the schematic (transistor level, kit models, estimated wire loads, lumped clover, trap and bias-T, 1 nH supply lead) and from the `signoff run signoff/clover_vco.toml` of commit 4a0d189: the vco bench at each corner, the rejection bench over ten mismatch samples at tt and the loops bench at each corner. CI of commit 19914e2 on a clean clone gave the same figures. The report of a run is build/signoff/clover_vco/report.json.
+The tri_core (three cores, three varactor banks and the bias block) is drawn, and every row below is judged on its extraction. The extracted column is from `signoff run signoff/clover_vco.toml` in the working tree of commit 1a259f0 with the clover branches at 35.9 pH, which is the tree committed next: the extracted tri_core (capacitance only, MOS fingers merged), the schematic buffer, the lumped clover, trap and bias-T and a 1 nH supply lead. The vco bench runs at each corner, the rejection bench over ten mismatch samples at tt and the loops bench at each corner. CI on a clean clone of the final commit repeated the run (Use, below). The schematic column is the signoff run of commit 4a0d189, the design before it was drawn, with estimated wire loads, four band cells, eight and seven tuning cells and 45 pH branches. The report of a run is build/signoff/clover_vco/report.json.
 
-| Row | Limit | tt | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| Triple-push output band | | 92.6 to 101.5 GHz | 91.2 to 102.0 GHz | 94.5 to 102.2 GHz | |
-| Push-push output band | | 77.7 to 84.2 GHz | 75.9 to 82.8 GHz | 79.8 to 86.0 GHz | |
-| Tuning range, triple-push | at least 7% | 9.2% | 11.2% | 7.9% | met |
-| Tuning range, push-push | at least 7% | 8.0% | 8.6% | 7.4% | met |
-| Band overlap | at least 1% | -10.0% | -10.2% | -9.9% | pending |
-| Combined range | at least 13% at tt | 9.2% | | | pending |
-| Lowest and highest output | 75 to 110 GHz | 77.7 / 101.5 GHz | 75.9 / 102.0 GHz | 79.8 / 102.2 GHz | met |
-| Output, push-push, lowest in band | at least -20 dBm | -14.0 dBm | -14.4 dBm | -14.1 dBm | met |
-| Output, triple-push, lowest in band | at least -20 dBm | -14.4 dBm | -17.3 dBm | -12.0 dBm | met |
-| Rejection, push-push, ten samples | at least 15 dBc | 27.9 to 30.8 dBc | | | met |
-| Rejection, triple-push, ten samples | at least 15 dBc | 29.9 to 35.1 dBc | | | met |
-| Start-up after the supply ramp | at most 10 ns | 5.1 ns | 5.8 ns | 2.9 ns | met |
-| Start-up after a MODE step | at most 10 ns | 5.5 ns | 4.3 ns | 2.4 ns | met |
-| DC power, triple-push | at most 60 mW at tt | 45.2 mW | | | met |
-| Peak collector-emitter voltage | at most 1.6 V at fast_hot | 1.51 V | 1.37 V | 1.57 V | met |
-| Phase margin of the bias loops | at least 45 degrees | 58.4 | 58.4 | 47.4 | met |
-| Phase noise, model rows | | | | | not built |
+| Row | Limit | Extracted, tt / slow_cold / fast_hot | Schematic 4a0d189, tt / slow_cold / fast_hot | Status |
+|---|---|---|---|---|
+| Triple-push output band (GHz) | | 97.9-106.7 / 96.6-107.6 / 99.7-107.4 | 92.6-101.5 / 91.2-102.0 / 94.5-102.2 | |
+| Push-push output band (GHz) | | 76.8-84.0 / 75.4-83.0 / 78.5-85.2 | 77.7-84.2 / 75.9-82.8 / 79.8-86.0 | |
+| Tuning range, triple-push | at least 7% | 8.6 / 10.8 / 7.4% | 9.2 / 11.2 / 7.9% | met |
+| Tuning range, push-push | at least 7% | 8.9 / 9.6 / 8.2% | 8.0 / 8.6 / 7.4% | met |
+| Band overlap | at least 1% | -16.6 / -16.4 / -17.0% | -10.0 / -10.2 / -9.9% | pending |
+| Combined range | at least 13% at tt | 8.9% | 9.2% | pending |
+| Lowest and highest output | 75 to 110 GHz | 76.8, 106.7 / 75.4, 107.6 / 78.5, 107.4 GHz | 77.7, 101.5 / 75.9, 102.0 / 79.8, 102.2 GHz | met |
+| Output, push-push, lowest in band | at least -20 dBm | -15.1 / -15.5 / -15.3 dBm | -14.0 / -14.4 / -14.1 dBm | met |
+| Output, triple-push, lowest in band | at least -20 dBm | -15.4 / -18.9 / -12.6 dBm | -14.4 / -17.3 / -12.0 dBm | met |
+| Rejection, push-push, ten samples at tt | at least 15 dBc | 29.4 to 32.7 dBc | 27.9 to 30.8 dBc | met |
+| Rejection, triple-push, ten samples at tt | at least 15 dBc | 21.8 to 36.9 dBc | 29.9 to 35.1 dBc | met |
+| Start-up after the supply ramp | at most 10 ns | 5.4 / 6.0 / 3.0 ns | 5.1 / 5.8 / 2.9 ns | met |
+| Start-up after a MODE step | at most 10 ns | 6.1 / 4.3 / 5.8 ns | 5.5 / 4.3 / 2.4 ns | met |
+| DC power, triple-push, tt | at most 60 mW | 45.8 mW | 45.2 mW | met |
+| Peak collector-emitter voltage, fast_hot | at most 1.6 V | 1.573 V | 1.57 V | met |
+| Phase margin of the bias loops | at least 45 degrees | 59.6 / 58.9 / 48.9 | 58.4 / 58.4 / 47.4 | met |
+| Start-up of the drawn tri_core alone | at most 10 ns | 5.4 / 6.0 / 3.0 ns | | met |
+| Phase noise, model rows | | | | not built |
 
-Both rejection rows also meet their 25 dBc stretch goal in all ten samples. At tt band centre the output is -12.9 dBm in push-push and -12.6 dBm in triple-push. With no mismatch the triple-push ports sit within 0.07 degrees of their 120-degree spacing and the triple-push rejection is at least 31.0 dBc in every run at every corner, because all three cores take one tail line and one base line in triple-push. The bands do not overlap, and the trade-off note (doc/band_ratio.md) records four attempts, the last a combined one that is not kept. The bias block draws 0.64 mA at tt in triple-push (make bias). The crossed corners are in doc/crossings.md. signoff/pending lists every row and part that is not met or not built, with its figure and reason.
+The loops bench breaks each loop at a named device of the bias block, so the stability row is judged on the bias block's schematic (without wire loads) in both columns. The last row is the tri_core's own configuration, `signoff run signoff/tri_core.toml` in the same tree: the extracted tri_core with the lumped clover, the CN trap and the buffer at CN, both modes from a supply ramp at VTUNE 0.25 V. It also passes the kit's KLayout DRC with no violation, matches its schematic in Magic and netgen LVS, and ends with SIGNOFF PASS.
+
+Every row met on the schematic is met on the extracted tri_core. The push-push rejection stretch goal of 25 dBc holds in all ten samples, and the triple-push one misses it in one sample (21.8 dBc), which signoff/pending lists. At tt band centre the output is -14.1 dBm in push-push and -14.5 dBm in triple-push. With no mismatch the triple-push ports sit within 0.08 degrees of their 120-degree spacing and the triple-push rejection is at least 33.2 dBc in every run at every corner. The bands do not overlap, and the overlap fell from -10% to -16.6% at tt when the bank was resized for the drawn tank. The bias block draws 0.64 mA at tt in triple-push (make bias). The crossed corners are in doc/crossings.md. signoff/pending lists every row and part that is not met or not built, with its figure and reason.
+
+## Layout
+
+![tri_core layout](doc/tri_core_layout.png)
+
+The drawn tri_core is 679.8 um by 278.2 um (189,120 um2): three slices of a varactor bank and a core over a channel of Metal4 buses, and the bias block under it. Each port is two identical pieces, joined by the clover's port lead. Extraction puts 62.8 fF of wiring on each port, 48.0 fF on each tuning gate and 14.8 to 14.9 fF on each base, 3,055 fF in all. The start-up bench ran at 5.8 s per simulated ns on the schematic, at about 105 s on Magic's finger-by-finger netlist and at 8.1 s with its fingers merged (tt, first layout), so both configurations simulate the merged netlist. The drawing, the extraction and what the drawn tank did to the design are in doc/layout.md.
 
 ## Pins
 
@@ -58,14 +67,16 @@ Both rejection rows also meet their 25 dBc stretch goal in all ten samples. At t
 |---|---|
 | cells/ | core, varactor, bias, buffer, tri_core and the top cell clover_vco |
 | passives/ | lumped clover inductor, CN trap and bias-T models |
-| benches/ | vco and rejection decks with their post scripts and shared include, the loop-gain bench, the port bench, the bias bench |
+| layout/ | gdstk scripts of the drawn tri_core (tri_core.py and one a leaf block), the kit PCell runner, the finger merge of the extraction, the layout picture |
+| benches/ | vco, rejection and start-up decks with their post scripts and shared include, the loop-gain bench, the port bench, the bias bench |
 | clovermeas/ | measurement code (run table, harmonics, frequency, envelope, start-up, settled window, port spacing, band figures) |
 | scripts/tables.py | npn13G2 and varactor device tables (`make tables`) |
 | scripts/tradeoff.py | band-section trade-off from the port bench (`make tradeoff`) |
 | scripts/crossings.py | block benches at the crossed corners (`make crossings`), table in build/crossings/summary.md |
 | tables/ | generated device and trade-off tables |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | trade-off note, crossed-corner results, design review table, design failures |
+| signoff/ | sign-off configurations (clover_vco, tri_core), locked limits and the pending list |
+| tests/ | pytest cases of the measurement code, the loop bench and the finger merge, and the planted faults (tests/faults) |
+| doc/ | layout note and picture, trade-off note, crossed-corner results, design review table, design failures |
 
 ## Testbenches
 
@@ -73,20 +84,21 @@ Both rejection rows also meet their 25 dBc stretch goal in all ten samples. At t
 |---|---|---|
 | vco | `signoff run`, `make vco` (tt) | both modes from a supply ramp at VTUNE 0, 0.25 and 0.5 V, both MODE steps (each step run carries the 0.25 V ramp run of its first mode), every vco row |
 | rejection | `signoff run` | both modes at VTUNE 0.25 V over ten mismatch samples |
+| startup | `signoff run signoff/tri_core.toml`, `make startup` (tt) | the drawn tri_core with the lumped clover, CN trap and buffer, both modes from a supply ramp at VTUNE 0.25 V, the drawn_startup row |
 | loops | `signoff run` | return ratio of each bias loop (tail line, HOLD in push-push, both tuning levels) broken at one gate node, both modes, phase margin and unity-gain frequency |
-| port | `make port` (three corners) | capacitance and conductance per port and per part in each mode's port pattern |
+| port | `make port` (three corners) | capacitance and conductance per port in each mode's port pattern, of the extracted tri_core and of its parts' schematics |
 | bias | `make bias CORNER=tt` (or slow_cold, fast_hot) | settling of every bias output after the ramp and MODE edges, tail currents and Vds margins, supply current of the block with HOLD and base currents apart, open MODE pin with pad and ESD, missing IREF |
 | crossings | `make crossings` | bias, port and rejection benches (no mismatch) at five crossed corners, outside CI |
 
 ## Use
 
-Set-up and the main job (the whole VCO at tt):
+Set-up and the main job (the drawn tri_core and the whole VCO at tt):
 
 ```
 make setup vco
 ```
 
-It prints every tt figure and then ends with make's 'Error 1', because `signoff sim` exits non-zero while any row it prints misses. At tt those rows are overlap and main_typical (combined_pct, the bands are apart), which signoff/pending lists.
+It draws and extracts the tri_core (`make layout`), prints every tt figure and then ends with make's 'Error 1', because `signoff sim` exits non-zero while any row it prints misses. At tt those rows are overlap and main_typical (combined_pct, the bands are apart), which signoff/pending lists.
 
 Set-up and the tests, as CI runs them:
 
@@ -94,4 +106,4 @@ Set-up and the tests, as CI runs them:
 bash .ci/run
 ```
 
-The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy, scipy, pytest and matplotlib, and the `signoff` tool. `signoff run signoff/clover_vco.toml` runs every bench at the tt, slow_cold and fast_hot corners and the mismatch samples, and holds each figure to the specification. In CI of commit 19914e2 on a clean clone with an empty HOME the spec checks took 942 s, and the whole of `.ci/run` took 16.5 minutes on 8 cores and 80 CPU minutes (user and system time under /usr/bin/time). Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints.
+The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, KLayout with its Python ($PYTHON_EXE, default /opt/eda/bin/python3) for the kit's PCells, Magic and netgen, Python 3 with numpy, scipy, pytest, matplotlib and gdstk, and the `signoff` tool. `make test` draws and extracts the tri_core, runs pytest, then `signoff run signoff/tri_core.toml` (DRC, LVS, extraction, the start-up row at three corners and the planted layout fault) and `signoff run signoff/clover_vco.toml` (every bench at the tt, slow_cold and fast_hot corners and the mismatch samples, and the planted stability fault). In the working tree of commit 1a259f0 with 35.9 pH branches, on 8 cores shared with other runs, `signoff run signoff/tri_core.toml` took 5.3 minutes and 14.9 CPU minutes, and `signoff run signoff/clover_vco.toml` 21.9 minutes and 103.2 CPU minutes (user and system time under the shell's time), within the 160 CPU minutes that CI allows. Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints.

@@ -1,6 +1,6 @@
 # Crossed corners
 
-Before the corners count as closed, each block's shortest bench was run once outside CI at five crossings of the specification's ranges. `make crossings` (scripts/crossings.py) ran the bias bench, the port bench and the two supply-ramp runs of the rejection bench (both modes at VTUNE 0.25 V, no mismatch) on commit 4a0d189, and wrote every printed figure to build/crossings/summary.md. All 15 runs completed. The figures are from the schematic.
+Before the corners count as closed, each block's shortest bench was run once outside CI at five crossings of the specification's ranges. `make crossings` (scripts/crossings.py) ran the bias bench, the port bench and the two supply-ramp runs of the rejection bench (both modes at VTUNE 0.25 V, no mismatch) on the working tree of commit 1a259f0 with the clover branches at 35.9 pH, and wrote every printed figure to build/crossings/summary.md. All 15 runs completed in 17 minutes with two jobs at once. The port and rejection benches simulate the extracted tri_core (build/extracted/tri_core.merged.spice), the bias bench the bias block's schematic.
 
 | Crossing | MOS | HBT | Cap | Res | VDD (V) | Temp (C) |
 |---|---|---|---|---|---|---|
@@ -14,20 +14,20 @@ Before the corners count as closed, each block's shortest bench was run once out
 
 | Figure | ss_hot_low | ff_cold_high | ff_hot_low | passive_fast | passive_slow |
 |---|---|---|---|---|---|
-| Triple-push output (GHz) | 94.98 | 98.62 | 98.69 | 96.88 | 96.49 |
-| Triple-push output power (dBm) | **-21.72** | -5.03 | -10.48 | -19.59 | -7.29 |
-| Triple-push rejection (dBc) | 39.1 | 26.2 | 31.0 | 41.0 | 28.8 |
-| Triple-push ports off 120 (degrees) | 0.45 | 0.07 | 0.03 | 0.05 | 0.03 |
-| Triple-push port amplitude (V) | 0.215 | 0.283 | 0.257 | 0.238 | 0.259 |
-| Triple-push start-up (ns) | 5.60 | 4.93 | 3.11 | 3.07 | 5.43 |
-| Triple-push supply power (mW) | 41.9 | 48.1 | 43.2 | 44.6 | 45.7 |
-| Push-push output (GHz) | 79.68 | 84.29 | 83.87 | 81.52 | 82.35 |
-| Push-push output power (dBm) | -15.28 | -10.39 | -12.95 | -16.13 | -9.69 |
-| Push-push rejection (dBc) | 30.2 | 30.9 | 27.1 | 28.2 | 28.4 |
-| Push-push start-up (ns) | 2.38 | 1.99 | 2.09 | 2.02 | 2.21 |
-| Off emitters in push-push, lowest (V) | 0.356 | 0.350 | 0.362 | 0.339 | 0.491 |
+| Triple-push output (GHz) | 100.06 | 103.68 | 103.63 | 101.83 | 101.74 |
+| Triple-push output power (dBm) | **-24.77** | -6.07 | -11.79 | **-21.78** | -9.59 |
+| Triple-push rejection (dBc) | 31.1 | 28.3 | 33.2 | 41.9 | 32.3 |
+| Triple-push ports off 120 (degrees) | 0.59 | 0.05 | 0.01 | 0.07 | 0.03 |
+| Triple-push port amplitude (V) | 0.211 | 0.286 | 0.259 | 0.235 | 0.261 |
+| Triple-push start-up (ns) | 5.89 | 4.95 | 3.21 | 5.34 | 5.60 |
+| Triple-push supply power (mW) | 42.4 | 48.9 | 43.9 | 45.2 | 46.3 |
+| Push-push output (GHz) | 79.36 | 83.20 | 82.86 | 81.00 | 81.64 |
+| Push-push output power (dBm) | -16.77 | -11.62 | -14.25 | -17.50 | -10.77 |
+| Push-push rejection (dBc) | 31.6 | 33.0 | 28.3 | 29.2 | 30.4 |
+| Push-push start-up (ns) | 2.62 | 1.97 | 2.18 | 2.16 | 2.36 |
+| Off emitters in push-push, lowest (V) | 0.351 | 0.356 | 0.368 | 0.344 | 0.410 |
 
-Triple-push output misses the specification's -20 dBm at ss_hot_low and meets it by 0.4 dB at passive_fast, both with slow HBTs. The port bench gives the whole tri_core -36.5 and -43.9 mS per port at VTUNE 0.25 V there, against -75.8 mS at ff_cold_high, so the port amplitude is only 0.215 and 0.238 V. At ss_hot_low the slow HBTs run hot, where their emitter resistance is highest, so the current pulses are flattest (doc/failures.md, Triple-push output at slow_cold). The miss stays listed in signoff/pending (corners_crossings). Every other figure meets its row at every crossing. Against the four-device cores (commit 3ba087e) triple-push output rose by 5.4 dB at ss_hot_low and 4.9 dB at passive_fast.
+Triple-push output misses the specification's -20 dBm at ss_hot_low and at passive_fast, both with slow HBTs. The port bench gives the whole tri_core -38.4 and -45.4 mS per port at VTUNE 0.25 V there, against -77.0 mS at ff_cold_high, so the port amplitude is only 0.211 and 0.235 V. At ss_hot_low the slow HBTs run hot, where their emitter resistance is highest, so the current pulses are flattest (doc/failures.md, Triple-push output at slow_cold). Against the schematic tri_core of commit 4a0d189 the drawn one, with its larger bank and shorter clover branches, gives 3.1 dB less at ss_hot_low (-21.72 dBm then) and 2.2 dB less at passive_fast (-19.59 dBm then), and the triple-push rejection at ss_hot_low is set by the second harmonic (31.1 dBc). The misses stay listed in signoff/pending (corners_crossings). Every other figure meets its row at every crossing.
 
 ## Bias block
 
@@ -39,4 +39,4 @@ Triple-push output misses the specification's -20 dBm at ss_hot_low and meets it
 | Block supply current, triple-push / push-push (mA) | 0.63 / 0.64 | 0.66 / 0.72 | 0.65 / 0.70 | 0.64 / 0.66 | 0.63 / 0.66 |
 | Open MODE pin after 12 ns (V) | 0.116 | 0.000 | 0.040 | 0.015 | 0.015 |
 
-The tails run in triode only at ss_hot_low, and they still carry 5.10 mA there, because the replica sits at the core A emitter level. The open MODE pin reads low at every crossing. The settling times of the bias lines are in the summary. They are not judged line by line, because the start-up rows of the whole circuit judge the block, and start-up stays within 5.6 ns.
+The tails run in triode only at ss_hot_low, and they still carry 5.10 mA there, because the replica sits at the core A emitter level. The open MODE pin reads low at every crossing. The settling times of the bias lines are in the summary. They are not judged line by line, because the start-up rows of the whole circuit judge the block, and start-up stays within 5.9 ns.

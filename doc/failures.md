@@ -213,3 +213,35 @@ At slow_cold triple-push reaches -23.7 dBm at VTUNE 0 against -19.2 dBm at tt (s
 - A mirror rail 56 mV higher (XRM at 0.6 um) gave -23.9 dBm at slow_cold and cost 0.6 dB at tt (-19.8 dBm at VTUNE 0).
 
 More current buys swing, not third harmonic. Each HBT was four Nx=1 devices with about 28.5 ohm of emitter resistance each in the kit model, so the 40 mA peaks of a side dropped about 0.28 V across it, and that flattened the current pulses. Six devices a side at the same current gave -15.1 dBm at slow_cold and -12.7 dBm at tt (VTUNE 0), but their capacitance moved both bands down by about 3%, put the push-push bottom at 75.5 GHz at tt and left the push-push range at 6.8% at fast_hot. Seven push-push tuning cells in place of six and clover branches of 45 pH in place of 49.5 pH restore both. In the signoff run of commit 4a0d189 triple-push gives at least -14.4 dBm at tt, -17.3 dBm at slow_cold and -12.0 dBm at fast_hot, the push-push range is 7.4% at fast_hot and the push-push bottom 75.9 GHz at slow_cold.
+
+## Drawn HBTs flagged by DRC
+
+The first drawn core had 36 CntB.h1 and 12 nSDB.e violations, one set per npn13G2. The layout script copied the kit's npn13G2 cell from sg13g2_pr.gds as polygons only, and the kit's DRC deck recognises the device by its texts on TEXT (63/0), the device name and the E over the emitter. Without them it judged the emitter contact bars and the nSD block as those of an ordinary contact. layout/kit.py now keeps those two texts with the cell.
+
+## Far varactor cells out of latch-up reach
+
+The first varactor bank failed LU.a, because the far cells of the tuning rows sat more than 20 um from the n-well tap at the side of the rows. A second ntap1 now runs along the top of the tuning rows.
+
+## MIM top plate short of its tab
+
+In the bias block a TopMetal1 tab drawn from the MIM edge did not touch the top plate of the larger cap_cmim cells and broke MIM.e and TM1.b. The kit's PCell draws the top plate 0.09 to 0.47 um inside the MIM, depending on its size. The plate is now covered with TopMetal1 from 0.02 um beyond the MIM, and the tab starts there. The varactor script reads the inset from the PCell's shapes instead.
+
+## Vias lost in a box of exactly one via
+
+kit.via() dropped the one via of a box 0.29 um wide (the via and both enclosures), because rounding took the free width just below zero before the floor division. It now adds 1 nm before dividing.
+
+## Ports open in the first LVS
+
+The first LVS of the tri_core reported P1, P2 and P3 open. Every port is drawn as two pieces, the varactor with one core's PA and the other core's PB, so that all three ports carry the same wiring. The pieces are joined by the clover's port lead, which is part of the lumped clover and not drawn. Both configurations now list the ports as joined.
+
+## Extraction ran 18 times slower than the schematic
+
+Magic writes every gate finger as a device of its own: 1,188 MOS instances in the first drawn tri_core against about 110 in the schematic. The start-up bench at tt took about 105 s per simulated ns on that netlist against 5.8 s on the schematic, so its first 16 ns run took 28 minutes and the whole vco bench would not have fitted the CI budget. layout/merge_fingers.py merges fingers with the same model, length and terminals into one device with their summed width, areas and perimeters, and the RF varactor fingers into cells of eight as drawn. The merged netlist ran at 8.1 s per ns. On the first layout it gave 89.0 GHz in triple-push at tt where Magic's finger netlist gave 84.6 GHz, because each varactor finger simulated as an RF device of its own carries more fixed gate capacitance than the eight-finger cell that the schematic and the device tables use.
+
+## Extraction read back its own output
+
+With the merged netlist set as the tri_core's extraction, `signoff extract` wrote that netlist, not Magic's, to build/extracted/tri_core.spice, and the merge then read its own earlier output. `make layout` now extracts with the extracted path cleared (`-D extracted=""`) and merges from Magic's netlist.
+
+## Drawn tank pulled both bands down
+
+The first extraction put 113 fF of wiring on each port, against the 11 fF that the schematic estimated, 56 fF on each tuning gate and 17 fF on each base. At tt and VTUNE 0.25 V triple-push fell from 98.1 to 89.0 GHz and push-push from 84.4 to 69.2 GHz (start-up bench). The port bench on the extracted tri_core gave 125 fF more in the triple-push pattern and 151 fF more in the push-push one, and ranges near 6.7% and 5.6% at fast_hot. The core's collectors ran on TopMetal1 and TopMetal2 buses over the other rows and over the emitter caps, with 2 um via stacks at every HBT. The varactor gates were strapped beside the source-drain metal with a poly bar per cell over the n-well. Redrawn with single TopMetal2 buses, small collector pads and mirrored varactor pairs whose gates meet between the rows, the port carries 63 fF and the tuning gate 38 fF. That still left the push-push range near 6% at every corner, because the sections parked in the other mode are fixed capacitance too. The bank now has two band cells, eleven triple-push cells and eleven push-push cells, and the clover branches went from 45 to 36.2 pH, so that the push-push bottom at slow_cold stays above 75 GHz. XCN grows with the branches. The port bench put the ranges at fast_hot at 7.6% and 7.9%, and the signoff run in the working tree of commit 1a259f0 (extracted tri_core) met every row it met before, with the ranges at 7.4% (triple-push) and 8.2% (push-push) at fast_hot. It left the push-push bottom at slow_cold at 75.05 GHz, so the branches are now 35.9 pH. The overlap fell from -10% to -16.6% at tt, because the band section that sets it is half as large. The overlap row was already out of reach and stays pending.
