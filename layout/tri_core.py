@@ -33,10 +33,6 @@ BLOCK_GAP = 8.0            # between the varactor and its core
 STRAP = 2.0                # TopMetal2 port strap at its least width, since it is tank capacitance
 
 
-def pins(ports, name):
-    return ports[name]
-
-
 def draw():
     top = gdstk.Cell("tri_core")
     core_cell, core_ports = core.draw(labels=False)

@@ -18,7 +18,7 @@ bias: IREF, MODE -> tails, bases, HOLD, VBAND, VT_TP, VT_PP, buffer
 
 ## Results
 
-The tri_core (three cores, three varactor banks and the bias block) is drawn, and every row below is judged on its extraction. The extracted column is from `signoff run signoff/clover_vco.toml` in the working tree of commit 1a259f0 with the clover branches at 35.9 pH, which is the tree committed next: the extracted tri_core (capacitance only, MOS fingers merged), the schematic buffer, the lumped clover, trap and bias-T and a 1 nH supply lead. The vco bench runs at each corner, the rejection bench over ten mismatch samples at tt and the loops bench at each corner. CI on a clean clone of the final commit repeated the run (Use, below). The schematic column is the signoff run of commit 4a0d189, the design before it was drawn, with estimated wire loads, four band cells, eight and seven tuning cells and 45 pH branches. The report of a run is build/signoff/clover_vco/report.json.
+The tri_core (three cores, three varactor banks and the bias block) is drawn, and every row below is judged on its extraction. The extracted column is from `signoff run signoff/clover_vco.toml` in the working tree of commit 1a259f0 with the clover branches at 35.9 pH, which is the tree committed next: the extracted tri_core (capacitance only, MOS fingers merged), the schematic buffer, the lumped clover, trap and bias-T and a 1 nH supply lead. The vco bench runs at each corner, the rejection bench over ten mismatch samples at tt and the loops bench at each corner. CI on a clean clone of commit 85d3999 repeated the run with equal figures (Use, below). The schematic column is the signoff run of commit 4a0d189, the design before it was drawn, with estimated wire loads, four band cells, eight and seven tuning cells and 45 pH branches. The report of a run is build/signoff/clover_vco/report.json.
 
 | Row | Limit | Extracted, tt / slow_cold / fast_hot | Schematic 4a0d189, tt / slow_cold / fast_hot | Status |
 |---|---|---|---|---|
@@ -106,4 +106,4 @@ Set-up and the tests, as CI runs them:
 bash .ci/run
 ```
 
-The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, KLayout with its Python ($PYTHON_EXE, default /opt/eda/bin/python3) for the kit's PCells, Magic and netgen, Python 3 with numpy, scipy, pytest, matplotlib and gdstk, and the `signoff` tool. `make test` draws and extracts the tri_core, runs pytest, then `signoff run signoff/tri_core.toml` (DRC, LVS, extraction, the start-up row at three corners and the planted layout fault) and `signoff run signoff/clover_vco.toml` (every bench at the tt, slow_cold and fast_hot corners and the mismatch samples, and the planted stability fault). In the working tree of commit 1a259f0 with 35.9 pH branches, on 8 cores shared with other runs, `signoff run signoff/tri_core.toml` took 5.3 minutes and 14.9 CPU minutes, and `signoff run signoff/clover_vco.toml` 21.9 minutes and 103.2 CPU minutes (user and system time under the shell's time), within the 160 CPU minutes that CI allows. Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints.
+The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, KLayout with its Python ($PYTHON_EXE, default /opt/eda/bin/python3) for the kit's PCells, Magic and netgen, Python 3 with numpy, scipy, pytest, matplotlib and gdstk, and the `signoff` tool. `make test` draws and extracts the tri_core, runs pytest, then `signoff run signoff/tri_core.toml` (DRC, LVS, extraction, the start-up row at three corners and the planted layout fault) and `signoff run signoff/clover_vco.toml` (every bench at the tt, slow_cold and fast_hot corners and the mismatch samples, and the planted stability fault). In the working tree of commit 1a259f0 with 35.9 pH branches, on 8 cores shared with other runs, `signoff run signoff/tri_core.toml` took 5.3 minutes and 14.9 CPU minutes, and `signoff run signoff/clover_vco.toml` 21.9 minutes and 103.2 CPU minutes (user and system time under the shell's time), within the 160 CPU minutes that CI allows. CI on a clean clone of commit 85d3999 with an empty HOME passed (168 pytest cases, tri_core SIGNOFF PASS, clover_vco SIGNOFF OPEN with only listed items) in 25.2 minutes on 8 cores and 111.9 CPU minutes (user and system time under /usr/bin/time), and its figures equal those of the working-tree run in every digit. Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints.
