@@ -6,7 +6,7 @@
 * own DC block and sits at VSS, so it stays fully inverted at slow_cold whatever VTUNE does.
 * Two cells, not four. The band section is inverted in triple-push, where it is fixed capacitance that
 * narrows the triple-push range, so it is kept small once the drawn wiring adds its own.
-XCBB P GB cap_cmim w=21.6u l=21.6u    ; 0.7 pF
+XCBB P GB cap_cmim w=21.6u l=21.6u    ; 0.7 pF, kept from the four-cell section, now about eleven times the section
 XRGB GB VSS VSS rppd w=1u l=1.6u      ; 500 ohm
 XB SB GB VDD varactor_band
 
@@ -17,8 +17,9 @@ XB SB GB VDD varactor_band
 * Eleven cells each. The drawn tri_core adds about 50 fF a port in the triple-push pattern and 75 fF in
 * the push-push one, which took the ranges at fast_hot to 6.7% and 5.6% with eight and seven cells
 * (port bench on the extracted tri_core); eleven and eleven give about 7.6% and 7.9% there.
-* The blocks are four to five times their sections, not ten. The ratio loses about 3%, but the gates then
-* settle to a few mV within 9 ns of the supply ramp through 500 ohm, which keeps the runs short.
+* XCBT is kept at 1.8 pF, about three times the two eleven-cell sections in triple-push, not ten. The
+* port bench figures above include its divider loss, and the gates then settle to a few mV within 9 ns of the supply
+* ramp through 500 ohm, which keeps the runs short.
 XCBT P G cap_cmim w=34.6u l=34.6u     ; 1.8 pF
 XRGT VTUNE G VSS rppd w=1u l=1.6u     ; 500 ohm, a shunt loss near 10% of the tank's
 XT ST G VDD varactor_tp
