@@ -12,6 +12,7 @@ Bias block bench: supply ramp, MODE steps, open MODE pin and missing IREF, with 
 .temp 27
 
 .param iref=100u
+.param iref_cap=1p
 .param ramp=1
 .param mode_dc=1
 .param mode_open=0
@@ -19,13 +20,15 @@ Bias block bench: supply ramp, MODE steps, open MODE pin and missing IREF, with 
 .options method=gear reltol=1e-4
 
 * SUPPLY AND INPUTS
-* 1 ns ramp from 0 with IREF rising with it. MODE is high from the ramp, falls at 12 ns and
-* rises at 24 ns. ramp=0 holds every source at its final value for the operating points.
+* 1 ns ramp from 0 with IREF rising with it, and 1 pF of pad capacitance on IREF. MODE is high
+* from the ramp, falls at 12 ns and rises at 24 ns. ramp=0 holds every source at its final value
+* for the operating points.
 VS VS 0 pwl(0 {vdd*(1-ramp)} 1n {vdd})
 RS VS VDD 0.1
 VIDD VDD VDDB 0
 IIREF IREF 0 pwl(0 {iref*(1-ramp)} 1n {iref})
 RIREF IREF 0 1meg
+CIREF IREF 0 {iref_cap}
 VM VM 0 pwl(0 {vdd*(1-ramp)*mode_dc} 1n {vdd*(1-ramp+ramp*mode_dc)} 12n {vdd*(1-ramp+ramp*mode_dc)} 12.05n 0 24n 0 24.05n {vdd})
 RM VM MODE {1k + mode_open*1e15}
 
@@ -357,6 +360,8 @@ alterparam ramp=0
 alterparam mode_dc=1
 reset
 op
+let iref_v = v(iref)
+echo iref_v = $&iref_v
 let lt_v = v(vt_tp)
 let vth_tp_v = abs(@n.xpvt.nsg13_lv_pmos[vth])
 let offset_tp_v = lt_v - vth_tp_v

@@ -2,7 +2,7 @@
 
 * DEFAULTS FOR RUNS BY HAND
 .param vdd=1.2
-.param mode_start=1 mode_end=1 t_step=100n vtune=0.25 noise_ua=8.84
+.param mode_start=1 mode_end=1 t_step=100n vtune=0.25 noise_ua=8.84 iref_cap=1p
 
 * SUPPLY
 * 1 ns ramp behind 0.1 ohm and 1 nH of regulator output and supply lead
@@ -16,8 +16,10 @@ VM vm 0 pwl(0 0 1n {mode_start*vdd} {t_step} {mode_start*vdd} {t_step+50p} {mode
 RM vm mode 1k
 VT vt 0 {vtune}
 RT vt vtune 50
+* The reference reaches IREF through a pad, so the pin carries its ESD and lead capacitance.
 II iref 0 pwl(0 0 1n 100u)
 RI iref 0 1meg
+CI iref 0 {iref_cap}
 
 * MACRO AND LOAD
 XDUT vdd 0 vtune mode iref out clover_vco

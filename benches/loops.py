@@ -37,6 +37,7 @@ VT vt 0 0.25
 RT vt vtune 50
 II iref 0 100u
 RI iref 0 1meg
+CI iref 0 1p
 XT p1 p2 p3 vtune mode iref bufb vdd 0 tri_core
 XL p1 p2 p3 cn vdd clover
 

@@ -22,20 +22,35 @@ XPI2 MODEI MODEN VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.
 XNI3 MODEB MODEI VSS VSS sg13_lv_nmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u ; drives about 1 pF of switch gates
 XPI3 MODEB MODEI VDD VDD sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 
+* REFERENCE INPUT
+* The pin carries its pad and ESD capacitance, which must stay out of the TAIL_A loop. Common-gate
+* XNRC passes the reference into REFA and holds the pin 10 to 70 mV above VSS while REFA swings
+* with the loop. XNRB runs near the XNRC current density, so the pin sits close to the XRRS drop
+* at every corner.
+* The pin is kept that low for two reasons. After the supply ramp its charge reaches the loop as
+* extra reference, and at 0.1 to 0.2 V that charge still overdrove the tails with 1 pF on the pin.
+* While the loop slews, REFA falls to about 0.2 V at slow_cold and ss_hot_low, and XNRC must stay
+* out of triode there.
+XNRC REFA REFG IREF VSS sg13_lv_nmos w=12u l=0.5u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+XNRB REFG REFG REFS VSS sg13_lv_nmos w=12u l=0.5u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
+XRRS REFS VSS VSS rppd w=4u l=0.5u
+XRRB VDD REFG VSS rppd w=0.5u l=10.5u ; about 120 uA, so REFG is up by the end of a 1 ns ramp
+
 * TAIL_A LOOP
 * The first cut mirrored IREF into a diode on the tail gate line, so 100 uA alone slewed the
 * line and its hold cap (6.5 ns). Here a loop drives the line from VDD through XPOA and the
 * reference current only sets the balance point.
 * XMRA is one unit finger of the tail, and cascode XNQA holds its drain at the core emitter level
 * (see CASCODE LEVEL).
-* IREF is sunk directly at the comparison node: XPMA returns 0.6 of the XMRA current, and XPEA
-* and XPOA turn the remainder into tail-line drive, so XMRA settles at about 150 uA.
+* REFA is the comparison node: XNRC sinks the reference there, XPMA returns 0.6 of the XMRA
+* current, and XPEA and XPOA turn the remainder into tail-line drive, so XMRA settles at about
+* 150 uA.
 XMRA XA TAIL_A VSS VSS sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XNQA YA VC XA VSS sg13_lv_nmos w=16u l=0.3u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; wide, keeps 60 mV of Vds margin at fast_hot
 XPDA YA YA VDDM VDDM sg13_lv_pmos w=23u l=0.3u ng=12 as=4.95p ad=4.37p ps=31.99u pd=27.56u
-XPMA IREF YA VDDM VDDM sg13_lv_pmos w=14.2u l=0.3u ng=7 as=3p ad=3p ps=19.17u pd=19.17u
-XPEA IREF IREF VDD VDD sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XPOA TAIL_A IREF VDD VDD sg13_lv_pmos w=8u l=0.2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XPMA REFA YA VDDM VDDM sg13_lv_pmos w=14.2u l=0.3u ng=7 as=3p ad=3p ps=19.17u pd=19.17u
+XPEA REFA REFA VDD VDD sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPOA TAIL_A REFA VDD VDD sg13_lv_pmos w=8u l=0.2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 XNPA TAIL_A TAIL_A VSS VSS sg13_lv_nmos w=1.8u l=0.3u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u ; pull-down, takes back an overshoot
 XRBUF TAIL_A BUFB VSS rppd w=0.5u l=1.67u
 
@@ -45,7 +60,7 @@ XRBUF TAIL_A BUFB VSS rppd w=0.5u l=1.67u
 * drive alone the line took about 2.5 ns to settle in triple-push, and at slow_cold the cores
 * were still 1.5% off their final amplitude 12 ns after the ramp.
 XPSB SB MODEB VDD VDD sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u ; wider than XPOB, so it keeps XPOB's drive while the line slews
-XPOB TAIL_A IREF SB VDD sg13_lv_pmos w=16u l=0.2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
+XPOB TAIL_A REFA SB VDD sg13_lv_pmos w=16u l=0.2u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u
 XNPB TAIL_A TAIL_A NB VSS sg13_lv_nmos w=3.6u l=0.3u ng=2 as=1.22p ad=0.68p ps=8.56u pd=4.28u
 XNSB NB MODEI VSS VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; wider than XNPB, a few mV at its current
 
@@ -70,9 +85,9 @@ XRLC VDD VC VSS rppd w=0.5u l=38u ; about 21 uA
 
 * IREF DETECT
 * XPRF copies XPEA, which conducts as soon as IREF is sunk, so NOREF falls with the supply ramp
-* and the clamps never hold back a starting loop. Without IREF only pin leakage (about 1 uA)
-* reaches XPEA, DET stays low and the clamps hold both tail lines at VSS.
-XPRF DET IREF VDD VDD sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* and the clamps never hold back a starting loop. Without IREF only the pin's leakage reaches XPEA
+* through XNRC, DET stays low and the clamps hold both tail lines at VSS.
+XPRF DET REFA VDD VDD sg13_lv_pmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRRF DET VSS VSS rhigh w=0.5u l=52u
 XNRF NOREF DET VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPNR NOREF DET VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work and once after the first whole circuit, by reading and hand calculation. The table keeps each finding with its severity, the fix taken in the design, and the run or test that covers it. Rows 1 to 8 are the first review of the plan, rows 9 to 12 the second, rows 13 to 22 the review after the first whole circuit, and rows 23 to 31 the review after the circuit at full strength. Runs are the sign-off benches in signoff/clover_vco.toml unless another file is named.
+The plan was reviewed twice before design work and once after the first whole circuit, by reading and hand calculation. The table keeps each finding with its severity, the fix taken in the design, and the run or test that covers it. Rows 1 to 8 are the first review of the plan, rows 9 to 12 the second, rows 13 to 22 the review after the first whole circuit, rows 23 to 31 the review after the circuit at full strength, and row 32 a finding on the drawn circuit. Runs are the sign-off benches in signoff/clover_vco.toml unless another file is named.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +80,7 @@ The plan was reviewed twice before design work and once after the first whole ci
    * - 14
      - Bias start-up is slower than the whole start-up budget (tails 6.5 ns after the ramp).
      - serious
-     - Each tail line is driven by a loop with a pull-up from VDD, and IREF is sunk at the loop's comparison node. With the present core, buffer and varactor loads TAIL_A, both base lines and VBAND settle within 2.2 ns of the ramp and of either MODE edge at every corner, on 0.94 mA at tt. HOLD after the ramp (3.0 to 3.2 ns), TAIL_BC after a rising edge (2.1 to 3.9 ns) and VT_TP and VT_PP at slow_cold or fast_hot still miss the 3 ns and 2 ns limits (Design failures, Bias lines still over their settling limits; bias_settling in signoff/pending).
+     - Each tail line is driven by a loop with a pull-up from VDD, and the reference current enters at the loop's comparison node. With the present core, buffer and varactor loads TAIL_A, both base lines and VBAND settle within 2.2 ns of the ramp and of either MODE edge at every corner, on 0.94 mA at tt. HOLD after the ramp (3.0 to 3.2 ns), TAIL_BC after a rising edge (2.1 to 3.9 ns) and VT_TP and VT_PP at slow_cold or fast_hot still miss the 3 ns and 2 ns limits (Design failures, Bias lines still over their settling limits; bias_settling in signoff/pending).
      - benches/bias.sp (settling times at each corner), startup_ramp
    * - 15
      - The MODE step runs measured a second ramp, because the step came at 6 ns.
@@ -167,3 +167,8 @@ The plan was reviewed twice before design work and once after the first whole ci
      - moderate
      - Only ngspice's number format is read, with one mantissa length a file. The settled check takes the larger of a line fitted over the whole window and the spread of its piece means.
      - tests/test_meas_reader.py, tests/test_wave_figures.py
+   * - 32
+     - IREF was the tail loop's comparison node, so pin capacitance rang the tail line (fast_hot, 200 fF, start-up 10.04 ns).
+     - serious
+     - Common-gate input XNRC, and 1 pF on IREF in the transient and loop benches.
+     - startup rows, stability row

@@ -28,7 +28,7 @@ ROWS = [
     ("p", ["XPI1", "XPI2", "XPI3", "XPKI", "XPK1", "XPK2", "XPKB", "XPH2", "XPHX"]),
     ("n", ["XNMW", "XNMK", "XNI1", "XNI2", "XNI3", "XNKI", "XNBB", "XNK1", "XNK2", "XNH1",
            "XNHS", "XNHT", "XNHX", "XNH2", "XRKD", "XRH"]),
-    ("n", ["XMRA", "XNQA", "XNLV", "XMLV", "XRLC"]),
+    ("n", ["XMRA", "XNQA", "XNLV", "XMLV", "XRLC", "XRRB", "XNRC", "XNRB", "XRRS"]),
     ("p", ["XPDA", "XPMA", "XPH1", "XPH3", "XPOT", "XPOP", "XPBB", "XRM", "XRBA"]),
 ]
 RAILS = ["VSS", "VDD", "VSS", "VDD", "VSS", "VDDM"]  # below row 0, then between row pairs, then above row 9

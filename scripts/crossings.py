@@ -38,11 +38,16 @@ CROSSINGS = {
 }
 
 # BENCHES
-# longest first, so that the parallel jobs end together
-BENCHES = ("rejection", "bias", "port")
-MINUTES = {"rejection": 60, "bias": 30, "port": 15}
-POST = {"rejection": "benches/rejection_post.py"}
-REQUIRED = {"rejection": ("rej_tp_db", "rej_pp_db")}
+# longest first, so that the parallel jobs end together; the vco bench runs only when asked for
+BENCHES = ("vco", "rejection", "bias", "port")
+DEFAULT_BENCHES = ("rejection", "bias", "port")
+MINUTES = {"vco": 90, "rejection": 60, "bias": 30, "port": 15}
+POST = {"vco": "benches/vco_post.py", "rejection": "benches/rejection_post.py"}
+REQUIRED = {"vco": ("ramp_start_ns", "step_start_ns"), "rejection": ("rej_tp_db", "rej_pp_db")}
+
+# IREF PAD CAPACITANCE
+# the benches' own value runs under build/crossings, any other under a folder of its own
+IREF_CAP = "1p"
 
 FIGURE = re.compile(r"^([A-Za-z]\w*) = (\S+)\s*$")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
@@ -64,6 +69,7 @@ def bias_deck(crossing):
         (r"^\.lib cornerRES\.lib .*$", f".lib cornerRES.lib {crossing.res}"),
         (r"^\.param vdd=.*$", f".param vdd={crossing.vdd:.2f}"),
         (r"^\.temp .*$", f".temp {crossing.temp:g}"),
+        (r"^\.param iref_cap=.*$", f".param iref_cap={IREF_CAP}"),
     ]
     for pattern, line in swaps:
         text, count = re.subn(pattern, line, text, flags=re.M)
@@ -94,8 +100,9 @@ def signoff_deck(bench, crossing):
     head += [f".lib {KIT}/models/corner{name}.lib {section}" for name, section in sections.items()]
     head += [f".include {KIT}/models/sg13g2_bondpad.lib", f".option seed=1 {options}",
              f".temp {crossing.temp:g}", f".param vdd={crossing.vdd:.2f}"]
-    # the bench include sets its own vdd for runs by hand, so the supply is given again last
-    return "\n".join(head + deck + [f".param vdd={crossing.vdd:.2f}", ".end"]) + "\n"
+    # the bench include sets its own vdd and pin capacitance for runs by hand, so both are given again last
+    tail = [f".param vdd={crossing.vdd:.2f}", f".param iref_cap={IREF_CAP}", ".end"]
+    return "\n".join(head + deck + tail) + "\n"
 
 
 # RUNS
@@ -208,13 +215,18 @@ def summary(names, benches):
 
 
 def main():
+    global BUILD, IREF_CAP
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     parser.add_argument("--crossing", nargs="+", choices=list(CROSSINGS), default=list(CROSSINGS))
-    parser.add_argument("--bench", nargs="+", choices=BENCHES, default=list(BENCHES))
+    parser.add_argument("--bench", nargs="+", choices=BENCHES, default=list(DEFAULT_BENCHES))
+    parser.add_argument("--iref-cap", default=IREF_CAP, help="pad capacitance on IREF, as ngspice reads it (200f, 0)")
     parser.add_argument("--collect", action="store_true",
                         help="no simulation: rerun the post scripts and rebuild the table from the run folders")
     args = parser.parse_args()
+    if args.iref_cap != IREF_CAP:
+        BUILD = ROOT / f"build/crossings-iref-{args.iref_cap}"
+        IREF_CAP = args.iref_cap
     names = [name for name in CROSSINGS if name in args.crossing]
     benches = [bench for bench in BENCHES if bench in args.bench]
     BUILD.mkdir(parents=True, exist_ok=True)

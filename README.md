@@ -18,38 +18,38 @@ bias: IREF, MODE -> tails, bases, HOLD, VBAND, VT_TP, VT_PP, buffer
 
 ## Results
 
-The tri_core (three cores, three varactor banks and the bias block) is drawn, and every row below is judged on its extraction. The extracted column is from `signoff run signoff/clover_vco.toml` in the working tree of commit 1a259f0 with the clover branches at 35.9 pH, which is the tree committed next: the extracted tri_core (capacitance only, MOS fingers merged), the schematic buffer, the lumped clover, trap and bias-T and a 1 nH supply lead. The vco bench runs at each corner, the rejection bench over ten mismatch samples at tt and the loops bench at each corner. CI on a clean clone of commit 85d3999 repeated the run with equal figures (Use, below). The schematic column is the signoff run of commit 4a0d189, the design before it was drawn, with estimated wire loads, four band cells, eight and seven tuning cells and 45 pH branches. The report of a run is build/signoff/clover_vco/report.json.
+The tri_core (three cores, three varactor banks and the bias block) is drawn, and every row below is judged on its extraction. The extracted column is from `signoff run signoff/clover_vco.toml` in the working tree of commit f0b8696 with the changes committed next (the common-gate IREF input and 1 pF on IREF in every bench): the extracted tri_core (capacitance only, MOS fingers merged), the schematic buffer, the lumped clover, trap and bias-T, a 1 nH supply lead and 1 pF from IREF to VSS. The vco bench runs at each corner, the rejection bench over ten mismatch samples at tt and the loops bench at each corner. The schematic column is the signoff run of commit 4a0d189, the design before it was drawn, with estimated wire loads, four band cells, eight and seven tuning cells, 45 pH branches and no capacitance on IREF. The report of a run is build/signoff/clover_vco/report.json.
 
 | Row | Limit | Extracted, tt / slow_cold / fast_hot | Schematic 4a0d189, tt / slow_cold / fast_hot | Status |
 |---|---|---|---|---|
 | Triple-push output band (GHz) | | 97.9-106.7 / 96.6-107.6 / 99.7-107.4 | 92.6-101.5 / 91.2-102.0 / 94.5-102.2 | |
-| Push-push output band (GHz) | | 76.8-84.0 / 75.4-83.0 / 78.5-85.2 | 77.7-84.2 / 75.9-82.8 / 79.8-86.0 | |
+| Push-push output band (GHz) | | 76.9-84.0 / 75.4-83.0 / 78.5-85.3 | 77.7-84.2 / 75.9-82.8 / 79.8-86.0 | |
 | Tuning range, triple-push | at least 7% | 8.6 / 10.8 / 7.4% | 9.2 / 11.2 / 7.9% | met |
-| Tuning range, push-push | at least 7% | 8.9 / 9.6 / 8.2% | 8.0 / 8.6 / 7.4% | met |
-| Band overlap | at least 1% | -16.6 / -16.4 / -17.0% | -10.0 / -10.2 / -9.9% | pending |
+| Tuning range, push-push | at least 7% | 8.9 / 9.7 / 8.2% | 8.0 / 8.6 / 7.4% | met |
+| Band overlap | at least 1% | -16.5 / -16.3 / -17.0% | -10.0 / -10.2 / -9.9% | pending |
 | Combined range | at least 13% at tt | 8.9% | 9.2% | pending |
-| Lowest and highest output | 75 to 110 GHz | 76.8, 106.7 / 75.4, 107.6 / 78.5, 107.4 GHz | 77.7, 101.5 / 75.9, 102.0 / 79.8, 102.2 GHz | met |
-| Output, push-push, lowest in band | at least -20 dBm | -15.1 / -15.5 / -15.3 dBm | -14.0 / -14.4 / -14.1 dBm | met |
-| Output, triple-push, lowest in band | at least -20 dBm | -15.4 / -18.9 / -12.6 dBm | -14.4 / -17.3 / -12.0 dBm | met |
-| Rejection, push-push, ten samples at tt | at least 15 dBc | 29.4 to 32.7 dBc | 27.9 to 30.8 dBc | met |
-| Rejection, triple-push, ten samples at tt | at least 15 dBc | 21.8 to 36.9 dBc | 29.9 to 35.1 dBc | met |
-| Start-up after the supply ramp | at most 10 ns | 5.4 / 6.0 / 3.0 ns | 5.1 / 5.8 / 2.9 ns | met |
-| Start-up after a MODE step | at most 10 ns | 6.1 / 4.3 / 5.8 ns | 5.5 / 4.3 / 2.4 ns | met |
-| DC power, triple-push, tt | at most 60 mW | 45.8 mW | 45.2 mW | met |
-| Peak collector-emitter voltage, fast_hot | at most 1.6 V | 1.573 V | 1.57 V | met |
-| Phase margin of the bias loops | at least 45 degrees | 59.6 / 58.9 / 48.9 | 58.4 / 58.4 / 47.4 | met |
-| Start-up of the drawn tri_core alone | at most 10 ns | 5.4 / 6.0 / 3.0 ns | | met |
+| Lowest and highest output | 75 to 110 GHz | 76.9, 106.7 / 75.4, 107.6 / 78.5, 107.4 GHz | 77.7, 101.5 / 75.9, 102.0 / 79.8, 102.2 GHz | met |
+| Output, push-push, lowest in band | at least -20 dBm | -15.2 / -15.6 / -15.3 dBm | -14.0 / -14.4 / -14.1 dBm | met |
+| Output, triple-push, lowest in band | at least -20 dBm | -15.5 / -19.0 / -12.7 dBm | -14.4 / -17.3 / -12.0 dBm | met |
+| Rejection, push-push, ten samples at tt | at least 15 dBc | 30.1 to 32.4 dBc | 27.9 to 30.8 dBc | met |
+| Rejection, triple-push, ten samples at tt | at least 15 dBc | 23.9 to 34.8 dBc | 29.9 to 35.1 dBc | met |
+| Start-up after the supply ramp | at most 10 ns | 5.8 / 6.0 / 6.2 ns | 5.1 / 5.8 / 2.9 ns | met |
+| Start-up after a MODE step | at most 10 ns | 6.4 / 4.2 / 2.6 ns | 5.5 / 4.3 / 2.4 ns | met |
+| DC power, triple-push, tt | at most 60 mW | 45.7 mW | 45.2 mW | met |
+| Peak collector-emitter voltage, fast_hot | at most 1.6 V | 1.563 V | 1.57 V | met |
+| Phase margin of the bias loops | at least 45 degrees | 59.5 / 58.8 / 48.7 | 58.4 / 58.4 / 47.4 | met |
+| Start-up of the drawn tri_core alone | at most 10 ns | 5.7 / 6.0 / 6.2 ns | | met |
 | Phase noise, model rows | | | | not built |
 
-The loops bench breaks each loop at a named device of the bias block, so the stability row is judged on the bias block's schematic (without wire loads) in both columns. The last row is the tri_core's own configuration, `signoff run signoff/tri_core.toml` in the same tree: the extracted tri_core with the lumped clover, the CN trap and the buffer at CN, both modes from a supply ramp at VTUNE 0.25 V. It also passes the kit's KLayout DRC with no violation, matches its schematic in Magic and netgen LVS, and ends with SIGNOFF PASS.
+The loops bench breaks each loop at a named device of the bias block, so the stability row is judged on the bias block's schematic (without wire loads) in both columns, with 1 pF on IREF. The last row is the tri_core's own configuration, `signoff run signoff/tri_core.toml` in the same tree: the extracted tri_core with the lumped clover, the CN trap and the buffer at CN, both modes from a supply ramp at VTUNE 0.25 V. It also passes the kit's KLayout DRC with no violation, matches its schematic in Magic and netgen LVS, and ends with SIGNOFF PASS.
 
-Every row met on the schematic is met on the extracted tri_core. The push-push rejection stretch goal of 25 dBc holds in all ten samples, and the triple-push one misses it in one sample (21.8 dBc), which signoff/pending lists. At tt band centre the output is -14.1 dBm in push-push and -14.5 dBm in triple-push. With no mismatch the triple-push ports sit within 0.08 degrees of their 120-degree spacing and the triple-push rejection is at least 33.2 dBc in every run at every corner. The bands do not overlap, and the overlap fell from -10% to -16.6% at tt when the bank was resized for the drawn tank. The bias block draws 0.64 mA at tt in triple-push (make bias). The crossed corners are in doc/crossings.md. signoff/pending lists every row and part that is not met or not built, with its figure and reason.
+Every row met on the schematic is met on the extracted tri_core. The push-push rejection stretch goal of 25 dBc holds in all ten samples, and the triple-push one misses it in one sample (23.9 dBc), which signoff/pending lists. At tt band centre the output is -14.1 dBm in push-push and -14.6 dBm in triple-push. With no mismatch the triple-push ports sit within 0.08 degrees of their 120-degree spacing and the triple-push rejection is at least 33.2 dBc in every run at every corner. The bands do not overlap, and the overlap fell from -10% to -16.5% at tt when the bank was resized for the drawn tank. The bias block draws 0.77 mA at tt in triple-push, of which about 0.12 mA sets the IREF pin level (make bias). The crossed corners are in doc/crossings.md. signoff/pending lists every row and part that is not met or not built, with its figure and reason.
 
 ## Layout
 
 ![tri_core layout](doc/tri_core_layout.png)
 
-The drawn tri_core is 679.8 um by 278.2 um (189,120 um2): three slices of a varactor bank and a core over a channel of Metal4 buses, and the bias block under it. Each port is two identical pieces, joined by the clover's port lead. Extraction puts 62.8 fF of wiring on each port, 48.0 fF on each tuning gate and 14.8 to 14.9 fF on each base, 3,055 fF in all. The start-up bench ran at 5.8 s per simulated ns on the schematic, at about 105 s on Magic's finger-by-finger netlist and at 8.1 s with its fingers merged (tt, first layout), so both configurations simulate the merged netlist. The drawing, the extraction and what the drawn tank did to the design are in doc/layout.md.
+The drawn tri_core is 679.8 um by 280.6 um (190,750 um2): three slices of a varactor bank and a core over a channel of Metal4 buses, and the bias block under it. Each port is two identical pieces, joined by the clover's port lead. Extraction puts 62.8 fF of wiring on each port, 48.0 fF on each tuning gate and 14.8 to 14.9 fF on each base, 3,095 fF in all. The start-up bench ran at 5.8 s per simulated ns on the schematic, at about 105 s on Magic's finger-by-finger netlist and at 8.1 s with its fingers merged (tt, first layout), so both configurations simulate the merged netlist. The drawing, the extraction and what the drawn tank did to the design are in doc/layout.md.
 
 ## Pins
 
@@ -58,7 +58,7 @@ The drawn tri_core is 679.8 um by 278.2 um (189,120 um2): three slices of a vara
 | VDD, VSS | supply | 1.14 to 1.26 V |
 | VTUNE | analog input | 0 to 0.5 V |
 | MODE | static CMOS input | 1 triple-push, 0 push-push (also when open) |
-| IREF | bias current | 100 uA sunk by the source |
+| IREF | bias current | 100 uA sunk by the source, with at least 1 pF on the pin, which sits 10 to 70 mV above VSS |
 | OUT | RF output | bias-T RF port into 50 ohms |
 
 ## Files
@@ -88,7 +88,7 @@ The drawn tri_core is 679.8 um by 278.2 um (189,120 um2): three slices of a vara
 | loops | `signoff run` | return ratio of each bias loop (tail line, HOLD in push-push, both tuning levels) broken at one gate node, both modes, phase margin and unity-gain frequency |
 | port | `make port` (three corners) | capacitance and conductance per port in each mode's port pattern, of the extracted tri_core and of its parts' schematics |
 | bias | `make bias CORNER=tt` (or slow_cold, fast_hot) | settling of every bias output after the ramp and MODE edges, tail currents and Vds margins, supply current of the block with HOLD and base currents apart, open MODE pin with pad and ESD, missing IREF |
-| crossings | `make crossings` | bias, port and rejection benches (no mismatch) at five crossed corners, outside CI |
+| crossings | `make crossings` | bias, port and rejection benches (no mismatch) at five crossed corners, outside CI, and the vco bench or another IREF capacitance when asked for (`--bench vco`, `--iref-cap 200f`) |
 
 ## Use
 

@@ -24,7 +24,7 @@ A band section of one 48-finger device had a Q near 2 at 29 GHz. The kit RF mode
 
 ## Tail lines slow after the supply ramp
 
-The first cut's tails took 6.5 ns to settle, because the 100 uA reference alone charged the mirror gate line and its 0.5 pF hold capacitor. The capacitor is gone, and each tail line is driven by a loop with a PMOS pull-up from VDD. IREF is sunk at the loop's comparison node, so no mirror line has to slew. At tt TAIL_A now settles 1.6 ns after the ramp starts (benches/bias.sp).
+The first cut's tails took 6.5 ns to settle, because the 100 uA reference alone charged the mirror gate line and its 0.5 pF hold capacitor. The capacitor is gone, and each tail line is driven by a loop with a PMOS pull-up from VDD. The reference current enters at the loop's comparison node, so no mirror line has to slew. At tt TAIL_A now settles 1.6 ns after the ramp starts (benches/bias.sp).
 
 ## Tail current depends on the emitter level
 
@@ -91,7 +91,7 @@ The bias bench still loaded the block with Nx=10 cores, 34-finger tails, a 20-fi
 
 ## IREF detector held back the start-up
 
-DET was fed from the YA mirror through 68 um of rhigh, so it rose only once the tail loop had started, and NOREF stayed high for up to 5 ns after the ramp at slow_cold. The clamps therefore had to be weak, and with IREF missing at fast_hot the pin leakage into XPEA still drove the core B and C tails to 62 uA each. DET now copies XPEA, which conducts as soon as IREF is sunk, so the clamps could be made strong. The tails now draw about 2 uA at fast_hot without IREF.
+DET was fed from the YA mirror through 68 um of rhigh, so it rose only once the tail loop had started, and NOREF stayed high for up to 5 ns after the ramp at slow_cold. The clamps therefore had to be weak, and with IREF missing at fast_hot the pin leakage into XPEA still drove the core B and C tails to 62 uA each. DET now copies XPEA, which conducts as soon as the reference reaches the loop, so the clamps could be made strong. The tails then drew about 2 uA at fast_hot without IREF.
 
 ## TAIL_BC loop overshoot with the full core load
 
@@ -245,3 +245,14 @@ With the merged netlist set as the tri_core's extraction, `signoff extract` wrot
 ## Drawn tank pulled both bands down
 
 The first extraction put 113 fF of wiring on each port, against the 11 fF that the schematic estimated, 56 fF on each tuning gate and 17 fF on each base. At tt and VTUNE 0.25 V triple-push fell from 98.1 to 89.0 GHz and push-push from 84.4 to 69.2 GHz (start-up bench). The port bench on the extracted tri_core gave 125 fF more in the triple-push pattern and 151 fF more in the push-push one, and ranges near 6.7% and 5.6% at fast_hot. The core's collectors ran on TopMetal1 and TopMetal2 buses over the other rows and over the emitter caps, with 2 um via stacks at every HBT. The varactor gates were strapped beside the source-drain metal with a poly bar per cell over the n-well. Redrawn with single TopMetal2 buses, small collector pads and mirrored varactor pairs whose gates meet between the rows, the port carries 63 fF and the tuning gate 38 fF. That still left the push-push range near 6% at every corner, because the sections parked in the other mode are fixed capacitance too. The bank now has two band cells, eleven triple-push cells and eleven push-push cells, and the clover branches went from 45 to 36.2 pH, so that the push-push bottom at slow_cold stays above 75 GHz. XCN grows with the branches. The port bench put the ranges at fast_hot at 7.6% and 7.9%, and the signoff run in the working tree of commit 1a259f0 (extracted tri_core) met every row it met before, with the ranges at 7.4% (triple-push) and 8.2% (push-push) at fast_hot. It left the push-push bottom at slow_cold at 75.05 GHz, so the branches are now 35.9 pH. The overlap fell from -10% to -16.6% at tt, because the band section that sets it is half as large. The overlap row was already out of reach and stays pending.
+
+## Tail line rang with capacitance on IREF
+
+IREF was sunk at the tail loop's comparison node, and every bench drove it from an ideal source with no capacitance. In runs of the whole VCO with the extracted tri_core and capacitance added on IREF, with 200 fF on the pin the triple-push start-up after a MODE step at fast_hot took 10.04 ns, and with 1 pF TAIL_A collapsed to 0.06 V for about 4 ns after the step. A triple-push ramp at ff, 1.26 V and -40 C took 26 ns with 1 pF. The pin had to slew with only the reference and the XPEA current into its capacitance, so the tail line overshot and rang. The vco, rejection, startup, loops and bias benches now carry 1 pF on IREF. Three inputs were tried in scratch runs of the bias bench and of the whole VCO with the schematic tri_core.
+
+- A PMOS diode at the pin with a PMOS and an NMOS mirror into the comparison node kept the pin out of the loop, and the MODE steps settled as before. The copy missed the reference by -2.4 to +2.5% over the corners and crossings, following the supply, and 2.4% less reference costs 0.55 dB of triple-push output at ss_hot_low. Self-cascoded mirrors still left about 2%. The pin's charging current also reached the copy after the ramp, and a filter that kept it out delayed the tails by about 2 ns. It is not kept.
+- A common-gate input with the pin near 0.2 V passes the reference exactly. After the ramp the pin's charge reached the loop as extra reference, the tails overshot by 35% and the triple-push run at tt was still ringing in its window. A power-on hold that kept the loop off until the pin had charged cleaned the ramp but started the cores about 1.5 ns late, and one push-push rejection sample at tt then moved 1.03% across its window. With REFA near 0.2 V while the loop slews at ss_hot_low, the common-gate device also left saturation and the pin moved with the loop. Neither is kept.
+- Kept: the common-gate input XNRC with the pin 10 to 70 mV above VSS (make bias gives 0.038, 0.009 and 0.072 V at tt, slow_cold and fast_hot). The pin's charge after the ramp is then small, and XNRC stays in saturation while the loop slews. The bias chain that sets the pin draws about 120 uA at tt.
+
+The bench's 1 Mohm across the IREF source used to add about 0.6 uA to the reference, because the pin sat at REFA. It now adds almost nothing, so the macro gets about 0.5% less current from the same source. On the schematic tri_core at ss_hot_low (triple-push, VTUNE 0.25 V, scratch runs) the former design gave -29.09 dBm with the 100 uA source and -29.22 dBm with 99.43 uA, which puts the same 100.0 uA into the macro. The kept design gives -29.21 dBm with no pin capacitance and -29.26 dBm with 1 pF.
+

@@ -4,7 +4,7 @@
 
 The tri_core (three cores, three varactor banks and the bias block) is drawn by four short gdstk scripts: layout/core.py, layout/varactor.py and layout/bias.py each draw one leaf block, and layout/tri_core.py places them and draws the wiring between them. The devices are the kit's own. MOSFETs, rppd, rhigh and cap_cmim come from its PCells, which KLayout's Python ($PYTHON_EXE) runs one at a time through layout/pcell_gen.py into build/pcells. The npn13G2 is the kit's cell from sg13g2_pr.gds with its device texts. `make layout` writes build/gds/tri_core.gds, extracts it and merges its fingers, and `make layout-picture` redraws the picture above (layout/picture.py). The GDS is not committed.
 
-The cell is 679.8 um by 278.2 um (189,120 um2). The blocks take 68,300 um2 of it. The rest is the bus channel and the space beside the bias block.
+The cell is 679.8 um by 280.6 um (190,750 um2). The blocks take 68,500 um2 of it. The rest is the bus channel and the space beside the bias block.
 
 ## Floorplan
 
@@ -16,13 +16,13 @@ Every port is drawn as two pieces. One piece is the varactor bank and the PA of 
 |---|---|---|
 | core | 102.4 x 76.6 um | twelve HBTs in two rows, 1 2 1 2 1 2 over 2 1 2 1 2 1; each tail six ng=6 cells, two columns alternating; base resistors, hold resistors and caps mirrored about the centre; collectors on one 2 um TopMetal2 bus a row and side |
 | varactor | 108.2 x 94.4 um | cell pairs mirrored with their gates meeting between the rows, under the Metal5 plate of their DC block (band 1 + 1, triple-push 6 + 5, push-push 6 + 5) |
-| bias | 107.6 x 130.8 um | ten rows in five pairs facing Metal3 channels, one track a net, 1 um rails over continuous taps |
+| bias | 107.6 x 133.2 um | ten rows in five pairs facing Metal3 channels, one track a net, 1 um rails over continuous taps |
 
 The collector buses of PA and PB sit on different rows, so the core is mirror-symmetric in its devices and wire types but not in every wire. Matched devices of the bias block sit side by side without common-centroid placement. Ten bias devices are drawn with another finger count than their schematic ng, at the same width and length.
 
 ## Extraction
 
-Magic extracts capacitance only (no inductance, so the clover and bias-T stay lumped). The drawn tri_core carries 3,055 fF of wiring capacitance. The wire loads estimated in the schematics are gone from every bench.
+Magic extracts capacitance only (no inductance, so the clover and bias-T stay lumped). The drawn tri_core carries 3,095 fF of wiring capacitance. The wire loads estimated in the schematics are gone from every bench.
 
 | Net | Wiring, drawn | Estimate in the schematic |
 |---|---|---|
@@ -51,6 +51,6 @@ The first extraction put 113 fF on each port against the 11 fF that the schemati
 |---|---|---|
 | drc | kit's KLayout deck, one thread | no violation; density and antenna rules not run |
 | lvs | Magic extraction, netgen | match, with P1, P2 and P3 taken as joined |
-| pex | Magic, capacitance only | 3,055 fF of wiring, the merged netlist checked against it |
+| pex | Magic, capacitance only | 3,095 fF of wiring, the merged netlist checked against it |
 | drawn_startup | startup bench, extracted | 5.39 ns at tt, 6.02 ns at slow_cold, 2.99 ns at fast_hot (limit 10 ns) |
 | faults | tests/faults/tail_bus_slip.patch | core B's tail pin dropped on the TAIL_A bus, caught by LVS |
