@@ -106,4 +106,4 @@ Set-up and the tests, as CI runs them:
 bash .ci/run
 ```
 
-The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, KLayout with its Python ($PYTHON_EXE, default /opt/eda/bin/python3) for the kit's PCells, Magic and netgen, Python 3 with numpy, scipy, pytest, matplotlib and gdstk, and the `signoff` tool. `make test` draws and extracts the tri_core, runs pytest, then `signoff run signoff/tri_core.toml` (DRC, LVS, extraction, the start-up row at three corners and the planted layout fault) and `signoff run signoff/clover_vco.toml` (every bench at the tt, slow_cold and fast_hot corners and the mismatch samples, and the planted stability fault). In the working tree of commit 1a259f0 with 35.9 pH branches, on 8 cores shared with other runs, `signoff run signoff/tri_core.toml` took 5.3 minutes and 14.9 CPU minutes, and `signoff run signoff/clover_vco.toml` 21.9 minutes and 103.2 CPU minutes (user and system time under the shell's time), within the 160 CPU minutes that CI allows. CI on a clean clone of commit 85d3999 with an empty HOME passed (168 pytest cases, tri_core SIGNOFF PASS, clover_vco SIGNOFF OPEN with only listed items) in 25.2 minutes on 8 cores and 111.9 CPU minutes (user and system time under /usr/bin/time), and its figures equal those of the working-tree run in every digit. Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints.
+The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, KLayout with its Python ($PYTHON_EXE, default /opt/eda/bin/python3) for the kit's PCells, Magic and netgen, Python 3 with numpy, scipy, pytest, matplotlib and gdstk, and the `signoff` tool. `make test` draws and extracts the tri_core, runs pytest, then `signoff run signoff/tri_core.toml` (DRC, LVS, extraction, the start-up row at three corners and the planted layout fault) and `signoff run signoff/clover_vco.toml` (every bench at the tt, slow_cold and fast_hot corners and the mismatch samples, and the planted stability fault). CI on a clean clone of commit e724949 with an empty HOME passed (168 pytest cases, tri_core SIGNOFF PASS, clover_vco SIGNOFF OPEN with only listed items) in 29.7 minutes on 8 cores and 132.8 CPU minutes (user and system time under /usr/bin/time), within the 160 CPU minutes that CI allows, and its figures equal those of the working-tree run quoted under Results in every digit. Only a last line of SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints.
