@@ -31,9 +31,9 @@ XPI3 MODEB MODEI VDD VDD sg13_lv_pmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34
 * extra reference, and at 0.1 to 0.2 V that charge still overdrove the tails with 1 pF on the pin.
 * While the loop slews, REFA falls to about 0.2 V at slow_cold and ss_hot_low, and XNRC must stay
 * out of triode there.
-XNRC REFA REFG IREF VSS sg13_lv_nmos w=12u l=0.5u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
-XNRB REFG REFG REFS VSS sg13_lv_nmos w=12u l=0.5u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u
-XRRS REFS VSS VSS rppd w=4u l=0.5u
+XNRC REFA REFG IREF VSS sg13_lv_nmos w=12u l=0.5u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u ; near weak inversion, so the pin time constant with 1 pF is under 1 ns
+XNRB REFG REFG REFS VSS sg13_lv_nmos w=12u l=0.5u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u ; copy of XNRC
+XRRS REFS VSS VSS rppd w=4u l=0.5u ; about 7 mV at tt, keeps the pin above VSS where XNRB runs below the XNRC density
 XRRB VDD REFG VSS rppd w=0.5u l=10.5u ; about 120 uA, so REFG is up by the end of a 1 ns ramp
 
 * TAIL_A LOOP
